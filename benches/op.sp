@@ -1,0 +1,51 @@
+finebias_lna collector-emitter voltages at codes 0, 32, 63 and trimmed
+.include $ROOT/spice/finebias_lna.spice
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+.include $ROOT/benches/fixture.inc
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.control
+set vce_max_v = 0
+* Code 64 stands for the trimmed code that the fixture left applied
+foreach setting 64 0 32 63
+  set label = trimmed
+  if $setting < 64
+    set label = code_$setting
+    let bits = $setting
+    let level5 = $logic_high * floor(bits / 32)
+    let bits = bits - 32 * floor(bits / 32)
+    let level4 = $logic_high * floor(bits / 16)
+    let bits = bits - 16 * floor(bits / 16)
+    let level3 = $logic_high * floor(bits / 8)
+    let bits = bits - 8 * floor(bits / 8)
+    let level2 = $logic_high * floor(bits / 4)
+    let bits = bits - 4 * floor(bits / 4)
+    let level1 = $logic_high * floor(bits / 2)
+    let level0 = $logic_high * (bits - 2 * floor(bits / 2))
+    alter vcode5 dc = level5
+    alter vcode4 dc = level4
+    alter vcode3 dc = level3
+    alter vcode2 dc = level2
+    alter vcode1 dc = level1
+    alter vcode0 dc = level0
+  end
+  op
+
+  * Every HBT: Q1 slices, cascode, replica slices, stack diodes
+  let vce = vector(5)
+  let vce[0] = v(xdut.xcore.casc) - v(xdut.xcore.emitter)
+  let vce[1] = v(xdut.col) - v(xdut.xcore.casc)
+  let vce[2] = v(xdut.ibias) - v(xdut.sense)
+  let vce[3] = v(xdut.xcore.stack1) - v(xdut.xcore.stack2)
+  let vce[4] = v(xdut.xcore.stack2)
+  let highest = vecmax(vce)
+  echo "vce_$label = $&highest"
+  let worst = vecmax(vce)
+  if worst > $vce_max_v
+    set vce_max_v = "$&worst"
+  end
+end
+echo "vce_max_v = $vce_max_v"
+.endc
+.end

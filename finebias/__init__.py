@@ -1,0 +1,1 @@
+"""finebias-lna design scripts: noise-parameter extraction, the Nx sweep and the behavioural model."""

@@ -1,0 +1,80 @@
+"""Types out lna_core.sch: the cascode core, its replica bias and the cascode-base stack."""
+
+from schgen import Schematic
+
+HBT = "sg13g2_pr/npn13G2.sym"
+RPPD = "sg13g2_pr/rppd.sym"
+CMIM = "sg13g2_pr/cap_cmim.sym"
+
+Q1_DEVICES = 8          # Q1 = 8 x Nx=5: Nx 40 at 62.5 uA per emitter, 0.58 x Nx50
+Q1_NX = 5
+REPLICA_DEVICES = 8     # replica = 8 x Nx=1: core/replica = 5, 0.5 mA
+
+PORTS = [("vcc", "inout"), ("gnd", "inout"), ("in", "in"), ("emit", "inout"), ("out", "out"),
+         ("ibias", "in"), ("sense", "out"), ("iref", "inout")]
+
+sheet = Schematic("lna_core", PORTS, "xschem/lna_core.py")
+
+
+def hbt(name, c, b, e, nx, note=""):
+    sheet.device(HBT, name, {"C": c, "B": b, "E": e, "S": "gnd"}, note=note,
+                 model="npn13G2", spiceprefix="X", Nx=nx)
+
+
+def rppd(name, p, m, w, l, note=""):
+    sheet.device(RPPD, name, {"P": p, "M": m}, note=note, model="rppd", w=w, l=l,
+                 b=0, m=1, body="gnd", spiceprefix="X")
+
+
+def cmim(name, top, bottom, w, l, m=1, note=""):
+    sheet.device(CMIM, name, {"c0": top, "c1": bottom}, note=note, model="cap_cmim",
+                 w=w, l=l, m=m, spiceprefix="X")
+
+
+# Input device and cascode
+for index in range(Q1_DEVICES):
+    hbt(f"Q1_{index}", "casc", "base", "emitter", Q1_NX,
+        note="Q1 slice: 8 x Nx=5 averages the 10% area draw" if index == 0 else "")
+hbt("Q2", "out", "cbase", "casc", 4, note="cascode: 0.6 mA per emitter, low C at out")
+
+# DC block and input capacitance
+cmim("CB", "in", "base", "40e-6", "40e-6", note="Cb 2.4 pF: DC block, part of the match")
+
+# Emitter degeneration, bypassed at RF
+for index in range(5):
+    rppd(f"RE_{index}", "emitter", "emit", "2e-6", "2.816e-6",
+         note="R_E = 5 replica units in parallel: 80 ohm, 0.2 V" if index == 0 else "")
+cmim("CE", "emitter", "emit", "65e-6", "65e-6", m=16, note="C_E 101 pF: above 100 pF for low-band stability")
+
+# Replica and its bias line
+for index in range(REPLICA_DEVICES):
+    hbt(f"QR_{index}", "ibias", "rbase", "sense", 1,
+        note="replica: 8 x Nx=1 at the core density" if index == 0 else "")
+rppd("RCOMP", "ibias", "rbase", "1e-6", "96.2e-6", note="R_comp 25 kohm = 5 x R_iso: same base drop as Q1")
+rppd("RISO", "ibias", "base", "1e-6", "19.1e-6", note="R_iso 5 kohm: low-band shunt conductance, 0.25 dB NF")
+cmim("CBIAS", "ibias", "gnd", "50e-6", "50e-6", m=2, note="bias line decap 7.5 pF")
+rppd("REREP", "sense", "gnd", "2e-6", "2.816e-6", note="R_Erep unit 400 ohm: 0.2 V at 0.5 mA")
+
+# Reference resistor: five R_Erep units and half an LSB
+chain = ["iref"] + [f"refchain{index}" for index in range(1, 6)]
+for index in range(5):
+    rppd(f"RREF_{index}", chain[index], chain[index + 1], "2e-6", "2.816e-6",
+         note="R_ref = 5 R_Erep units at 100 uA" if index == 0 else "")
+rppd("RHALF", chain[5], "gnd", "20e-6", "0.7e-6", note="12.7 ohm: half an LSB, centres the SAR's truncation")
+
+# Cascode-base stack: VC1 near vcc/2 + 0.1 V splits VCE evenly between Q1 and Q2
+rppd("RTOP", "vcc", "cbase", "1e-6", "19.46e-6", note="5.1 kohm: 56 uA stack, 0.1 mA budget")
+rppd("RBOT", "cbase", "stack1", "1e-6", "41.9e-6", note="10.9 kohm: 0.68 of vcc above two VBE")
+hbt("QD1", "stack1", "stack1", "stack2", 1, note="diode drop tracking VBE2")
+hbt("QD2", "stack2", "stack2", "gnd", 1)
+cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10.8 pF: K above 1 to 20 GHz")
+
+# Wire loads, estimated until the core is drawn
+for net, farads in (("base", "15f"), ("casc", "10f"), ("emitter", "10f"), ("out", "10f")):
+    sheet.device("capa.sym", f"CW_{net}", {"p": net, "m": "gnd"}, note="wire load estimate" if net == "base" else "",
+                 value=farads, m=1)
+
+# Supply decap
+cmim("CVCC", "vcc", "gnd", "65e-6", "65e-6", m=4, note="supply decap 25 pF")
+
+sheet.write(".")
