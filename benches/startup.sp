@@ -1,0 +1,102 @@
+finebias_lna power-up, bias trim with the SAR in d_cosim, then a 5.9 GHz tone
+.include $ROOT/spice/finebias_lna.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param logic_threshold={vdd_logic/2}
+
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+
+* Supplies and reference ramp up together from a defined start
+vcc vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
+vlogic vdd_logic 0 pwl(0 0 0.1u 0 1.1u {vdd_logic})
+iref 0 iref pwl(0 0 0.1u 0 1.1u 100u)
+riref iref 0 10meg
+
+* Bench clock, reset and enable; enable is asynchronous to the clock
+vclock clock_source 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n)
+rclock clock_source clock 100
+cclock clock 0 5f
+vreset reset_source 0 pwl(0 0 1.3u 0 1.301u {vdd_logic})
+rreset reset_source rst_n 100
+venable enable_source 0 pwl(0 0 1.623u 0 1.624u {vdd_logic})
+renable enable_source enable 100
+
+* SAR in Icarus through d_cosim
+ain [clock rst_n enable comp] [clock_d rst_n_d enable_d comp_d] input_bridge
+.model input_bridge adc_bridge in_low={logic_threshold} in_high={logic_threshold} rise_delay=50p fall_delay=50p
+asar [clock_d rst_n_d enable_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d] sar
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar_cosim.vvp"] delay=100p
+aout [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d]
++ [sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0 sar_strobe done] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd_logic} out_undef={logic_threshold} t_rise=100p t_fall=100p
+
+* SAR output drivers: kit buffers at the logic rail
+xbuf0 code0 sar_code0 vdd_logic 0 sg13g2_buf_2
+xbuf1 code1 sar_code1 vdd_logic 0 sg13g2_buf_2
+xbuf2 code2 sar_code2 vdd_logic 0 sg13g2_buf_2
+xbuf3 code3 sar_code3 vdd_logic 0 sg13g2_buf_2
+xbuf4 code4 sar_code4 vdd_logic 0 sg13g2_buf_2
+xbuf5 code5 sar_code5 vdd_logic 0 sg13g2_buf_2
+xbufs strobe sar_strobe vdd_logic 0 sg13g2_buf_2
+
+* Tone: -40 dBm available from 50 ohm, into 50 ohm
+vtone tone 0 sin(0 6.3246m 5.9g 2.95u)
+rsource tone rf_in 50
+rload rf_out 0 50
+
+.save v(rf_out) v(done) v(enable) v(strobe) v(comp) i(vcc) i(vlogic) v(vcc) v(vdd_logic)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(xdut.col) v(xdut.xcore.casc) v(xdut.xcore.emitter) v(xdut.ibias) v(xdut.sense) v(xdut.ref)
+.save v(xdut.xcore.stack1) v(xdut.xcore.stack2)
+.save @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq1_2.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xq1_5.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xq1_7.qnpn13g2[ic]
+
+.control
+set num_threads=1
+tran 0.1n 2.97u 0 0.5n
+
+let core = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic]
+let half = v(vdd_logic) / 2
+let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half) + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+let supply_power = -(v(vcc) * i(vcc) + v(vdd_logic) * i(vlogic))
+
+* Trim timing and result
+let threshold = vecmax(v(vdd_logic)) / 2
+set threshold = "$&threshold"
+meas tran settle trig v(enable) val=$threshold rise=1 targ v(done) val=$threshold rise=1
+meas tran core_untrimmed avg core from=1.5u to=1.6u
+meas tran core_trimmed avg core from=2.8u to=2.9u
+meas tran final_code find code at=2.9u
+meas tran power avg supply_power from=2.7u to=2.9u
+
+* Tone at the output, last 10 ns
+meas tran out_max max v(rf_out) from=2.96u to=2.97u
+meas tran out_min min v(rf_out) from=2.96u to=2.97u
+
+* Every HBT over the whole run
+let vce_q1 = v(xdut.xcore.casc) - v(xdut.xcore.emitter)
+let vce_q2 = v(xdut.col) - v(xdut.xcore.casc)
+let vce_replica = v(xdut.ibias) - v(xdut.sense)
+let vce_stack1 = v(xdut.xcore.stack1) - v(xdut.xcore.stack2)
+meas tran peak_q1 max vce_q1
+meas tran peak_q2 max vce_q2
+meas tran peak_replica max vce_replica
+meas tran peak_stack1 max vce_stack1
+meas tran peak_stack2 max v(xdut.xcore.stack2)
+
+let settle_us = settle * 1e6
+let core_error_pct = 100 * (core_trimmed / 2.5m - 1)
+let untrimmed_error_pct = 100 * (core_untrimmed / 2.5m - 1)
+let amplitude = (out_max - out_min) / 2
+let tone_gain_db = db(amplitude^2 / (2 * 50) / 1e-7) / 2
+let power_mw = power * 1e3
+let vce_peak_v = max(max(max(peak_q1, peak_q2), max(peak_replica, peak_stack1)), peak_stack2)
+echo "final_code = $&final_code"
+echo "settle_us = $&settle_us"
+echo "core_error_pct = $&core_error_pct"
+echo "untrimmed_error_pct = $&untrimmed_error_pct"
+echo "tone_gain_db = $&tone_gain_db"
+echo "power_mw = $&power_mw"
+echo "vce_peak_v = $&vce_peak_v"
+.endc
+.end

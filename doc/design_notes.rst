@@ -1,0 +1,71 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix.
+
+DAC reference from the supply
+-----------------------------
+
+Cause: with the DAC reference taken from vcc through an rppd, the trimmed core
+current follows (vcc - VGS)/R after the trim, about 19% from 2.4 to 2.7 V.
+Fix: the DAC mirrors the bench reference current. Its NMOS diode has its
+source on R_ref, and each sink has its own rppd at the same voltage, so the
+sink currents are set by rppd ratios. The drift bench holds the code and moves
+supply and temperature after the trim.
+
+Weak code switches
+------------------
+
+Cause: an hv NMOS switch under each sink resistor, driven from the 1.08 V
+logic rail, measured 145 ohm at tt and 290 ohm at slow_hot, which cost 4 to 8%
+of DAC gain and 7% of temperature drift. Fix: level shifters to vcc and current
+steering at the sink drains. A plain cross-coupled shifter then kicked the
+shared gate line by 100 mV (2.7 LSB of settling error), so the steering pair is
+driven make-before-break, which brought it to 0.07 LSB.
+
+Untrimmed current off centre
+----------------------------
+
+Cause: the DAC's nominal current was first set for 0.55 mA, while the replica
+and both base currents need about 0.50 mA, so tt trimmed to code 20 and the
+mid-scale current was 15% high. Fix: I_NOM of 0.474 mA puts the tt target at
+code 32, which leaves the range symmetric for the corners.
+
+Stability factor mu at 1.00003
+------------------------------
+
+Cause: below the band the output sees Lc as a short behind the series match
+capacitor, so |S22| tends to 1 and mu, close to 1/|S22| there, sat 3e-5 above
+its limit at 0.1 GHz. Fix: a 1.5 kohm rppd from the output to ground gives the
+output some loss below the band, for 0.1 dB of gain. mu_min rose to 1.068 at tt.
+
+Cascode-base divider
+--------------------
+
+Cause: a 1:1 divider over two diode drops put Q1's collector at about vcc/2 -
+0.07 V, so VCE1 was 0.92 V and VCE2 1.43 V at 2.7 V. Fix: a 0.68 ratio (5.1 and
+10.9 kohm) puts the collector near vcc/2 + 0.1 V and splits VCE evenly.
+
+NF penalty of the chosen Nx
+---------------------------
+
+Cause: the first sweep tuned the source with Bs = Bopt and Gs = 20 mS, which is
+not what Lb does, and read a penalty of 0.62 dB. Fix: the reactance is tuned out
+in series, Zs = 50 + jXopt, as the input inductor does. The penalty is then
+0.05 dB.
+
+SAR clocked twice per edge
+--------------------------
+
+Cause: an adc_bridge with in_low below in_high passes each clock edge through X,
+and Icarus counts 0 to X and X to 1 as two rising edges. The search finished in
+0.43 us with wrong codes. Fix: equal thresholds at half the logic rail.
+
+ngspice control language
+------------------------
+
+Cause: a vector made with let belongs to the plot that is current, so after
+the next op the trim search lost its code and trial. Fix: the search keeps its
+state in control variables. A .meas inside .control cannot read a .param either,
+so thresholds are passed through variables, and the noise plot's number depends
+on how many analyses ran before it, so the NF is read from the current plot.
