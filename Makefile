@@ -12,9 +12,18 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := nx_sweep sp noise op startup
 
-.PHONY: all schematics netlists rtl test signoff typical nx-plot logic pending clean
+.PHONY: setup all schematics netlists rtl test signoff typical nx-plot logic pending clean
 
 all: netlists rtl
+
+# Packages of a fresh machine: Debian's for the build, PyPI's for what the scripts import
+setup:
+	@missing=""; for tool in make patch; do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	@for tool in ngspice xschem iverilog vvp yosys $(SIGNOFF); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 
 # Schematics are typed out by their block scripts
 schematics: $(SCHEMATICS)

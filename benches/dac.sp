@@ -1,16 +1,5 @@
 trim_dac testbench: transfer, supply drift, power and settling
 
-* corner lines, replaced by the sign-off tool
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.temp 27
-.param vdd=2.5 vdd_logic=1.2
-
-.include /work/main/build/xschem/trim_dac.spice
-
 .option method=gear reltol=1e-4
 
 * supplies and reference
@@ -70,7 +59,7 @@ XRE8 e8 0 0 rppd w=1u l=12.18u m=1 b=0
 
 .control
 set num_threads=1
-let inom = 0.55m
+let inom = 0.474m
 
 * transfer
 dc vcode 0 63 1
@@ -90,6 +79,8 @@ let dac_inl_max_lsb = vecmax(abs(inl))
 let dac_low_ratio = code_out[0] / inom
 let dac_high_ratio = code_out[63] / inom
 let dac_nom_code = (inom - code_out[0]) / lsb
+let dac_span_low_pct = 100 * (1 - code_out[0] / code_out[32])
+let dac_span_high_pct = 100 * (code_out[63] / code_out[32] - 1)
 let dac_vcc_ma = 1e3 * (supply_current[63] - code_out[63])
 let dac_power_mw = supply * dac_vcc_ma
 let dac_replica_v_max = v(replica)[63]
@@ -103,6 +94,8 @@ echo "dac_inl_max_lsb = $&dac_inl_max_lsb"
 echo "dac_low_ratio = $&dac_low_ratio"
 echo "dac_high_ratio = $&dac_high_ratio"
 echo "dac_nom_code = $&dac_nom_code"
+echo "dac_span_low_pct = $&dac_span_low_pct"
+echo "dac_span_high_pct = $&dac_span_high_pct"
 echo "dac_vcc_ma = $&dac_vcc_ma"
 echo "dac_power_mw = $&dac_power_mw"
 echo "dac_replica_v_max = $&dac_replica_v_max"

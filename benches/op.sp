@@ -41,6 +41,8 @@ foreach setting 64 0 32 63
   let vce[4] = v(xdut.xcore.stack2)
   let highest = vecmax(vce)
   echo "vce_$label = $&highest"
+  let lowest_q1 = vce[0]
+  echo "vce_q1_$label = $&lowest_q1"
   let worst = vecmax(vce)
   if worst > $vce_max_v
     set vce_max_v = "$&worst"

@@ -69,3 +69,32 @@ the next op the trim search lost its code and trial. Fix: the search keeps its
 state in control variables. A .meas inside .control cannot read a .param either,
 so thresholds are passed through variables, and the noise plot's number depends
 on how many analyses ran before it, so the NF is read from the current plot.
+
+Latch offset
+------------
+
+Cause: in a plain PMOS-input StrongARM at a 0.2 V input level and a 1.08 V
+rail, the input pair dropped into triode before the latch engaged, so the
+latch devices' mismatch reached the input almost undivided (a 10 mV shift on
+one latch NMOS moved the offset by 8.6 mV), and one sample already read
+1.9 mV. Fix: the PMOS pair integrates onto two nodes held low in reset, and
+those drive the inputs of an NMOS StrongARM precharged high, so the latch's
+own mismatch is divided by the preamplifier's gain of about 7. The offset sigma
+over 20 seeds at tt is 0.66 mV. Inverters after the latch make its outputs low
+in reset, so the NOR SR latch still holds comp.
+
+Latch kickback
+--------------
+
+Cause: the reference side settles through 3 kohm and 5 pF (15 ns), so the pair's
+-22 mV kick at reset left 1 mV of differential error at the next decision.
+Fix: PMOS dummies with source and drain on NOR(dp, dn) turn on at reset and off
+after the decision, so their charge cancels the pair's. At 36 um the residue is
+0.02 mV.
+
+Latch hysteresis
+----------------
+
+Cause: a NOR input loaded the two latch nodes differently depending on the held
+state, which gave about 1 mV of hysteresis that moved with the time step. Fix:
+an inverter on each latch node before the SR latch.

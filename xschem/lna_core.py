@@ -62,9 +62,9 @@ for index in range(5):
          note="R_ref = 5 R_Erep units at 100 uA" if index == 0 else "")
 rppd("RHALF", chain[5], "gnd", "20e-6", "0.7e-6", note="12.7 ohm: half an LSB, centres the SAR's truncation")
 
-# Cascode-base stack: VC1 near vcc/2 + 0.1 V splits VCE evenly between Q1 and Q2
-rppd("RTOP", "vcc", "cbase", "1e-6", "19.46e-6", note="5.1 kohm: 56 uA stack, 0.1 mA budget")
-rppd("RBOT", "cbase", "stack1", "1e-6", "41.9e-6", note="10.9 kohm: 0.68 of vcc above two VBE")
+# Cascode-base stack: two diode drops under a divider split VCE between Q1 and Q2
+rppd("RTOP", "vcc", "cbase", "1e-6", "23.25e-6", note="6.1 kohm: 56 uA stack, 0.1 mA budget")
+rppd("RBOT", "cbase", "stack1", "1e-6", "38.1e-6", note="9.9 kohm: 0.62 of vcc above two VBE")
 hbt("QD1", "stack1", "stack1", "stack2", 1, note="diode drop tracking VBE2")
 hbt("QD2", "stack2", "stack2", "gnd", 1)
 cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10.8 pF: K above 1 to 20 GHz")

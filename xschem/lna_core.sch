@@ -25,8 +25,8 @@ T {bias line decap 7.5 pF} 1300 1720 0 0 0.25 0.25 {}
 T {R_Erep unit 400 ohm: 0.2 V at 0.5 mA} 1820 1720 0 0 0.25 0.25 {}
 T {R_ref = 5 R_Erep units at 100 uA} 260 1980 0 0 0.25 0.25 {}
 T {12.7 ohm: half an LSB, centres the SAR's truncation} 780 2240 0 0 0.25 0.25 {}
-T {5.1 kohm: 56 uA stack, 0.1 mA budget} 1300 2240 0 0 0.25 0.25 {}
-T {10.9 kohm: 0.68 of vcc above two VBE} 1820 2240 0 0 0.25 0.25 {}
+T {6.1 kohm: 56 uA stack, 0.1 mA budget} 1300 2240 0 0 0.25 0.25 {}
+T {9.9 kohm: 0.62 of vcc above two VBE} 1820 2240 0 0 0.25 0.25 {}
 T {diode drop tracking VBE2} 260 2500 0 0 0.25 0.25 {}
 T {cascode base decap 10.8 pF: K above 1 to 20 GHz} 1300 2500 0 0 0.25 0.25 {}
 T {wire load estimate} 1820 2500 0 0 0.25 0.25 {}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 200 2310 0 0 {name=l100 lab=refchain5}
 C {sg13g2_pr/rppd.sym} 720 2280 0 0 {name=RHALF model=rppd w=20e-6 l=0.7e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 720 2250 0 0 {name=l101 lab=refchain5}
 C {lab_pin.sym} 720 2310 0 0 {name=l102 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1240 2280 0 0 {name=RTOP model=rppd w=1e-6 l=19.46e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1240 2280 0 0 {name=RTOP model=rppd w=1e-6 l=23.25e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l103 lab=vcc}
 C {lab_pin.sym} 1240 2310 0 0 {name=l104 lab=cbase}
-C {sg13g2_pr/rppd.sym} 1760 2280 0 0 {name=RBOT model=rppd w=1e-6 l=41.9e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1760 2280 0 0 {name=RBOT model=rppd w=1e-6 l=38.1e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1760 2250 0 0 {name=l105 lab=cbase}
 C {lab_pin.sym} 1760 2310 0 0 {name=l106 lab=stack1}
 C {sg13g2_pr/npn13G2.sym} 200 2540 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
