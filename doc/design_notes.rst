@@ -43,8 +43,11 @@ Cascode-base divider
 --------------------
 
 Cause: a 1:1 divider over two diode drops put Q1's collector at about vcc/2 -
-0.07 V, so VCE1 was 0.92 V and VCE2 1.43 V at 2.7 V. Fix: a 0.68 ratio (5.1 and
-10.9 kohm) puts the collector near vcc/2 + 0.1 V and splits VCE evenly.
+0.07 V, so VCE1 was 0.92 V and VCE2 1.43 V at 2.7 V. A 0.68 ratio then moved
+the peak to Q1 at code 0, 1.41 V at fast_hot and 2.7 V, because the collector
+followed vcc too steeply. Fix: a 0.62 ratio (6.1 and 9.9 kohm). The highest VCE
+over codes, corners and both supply ends is 1.34 V, and VCE1 at the trimmed
+code is 0.98 V at slow_cold and 2.4 V.
 
 NF penalty of the chosen Nx
 ---------------------------

@@ -78,9 +78,9 @@ Findings
      - VCE2 peaks at fast_hot with code 63, not at fast_cold, because VBE falls
        as the part warms. A 1.45 V target would reach 1.50 to 1.53 V.
      - serious
-     - The cascode-base stack puts Q1's collector near vcc/2 + 0.1 V, so VCE
-       is split between Q1 and Q2 (about 1.27 V each at 2.7 V). The start-up
-       tone is -40 dBm.
+     - The cascode-base stack is two diode drops under a 0.62 divider, which
+       splits VCE between Q1 and Q2. The highest VCE at the operating point is
+       1.34 V (slow_hot, 2.7 V, code 0). The start-up tone is -40 dBm.
      - Rows vce_op (codes 0, 32, 63 and trimmed, at 2.4 and 2.7 V) and
        vce_startup at every corner.
    * - 8
@@ -107,7 +107,7 @@ Findings
      - The cascode-base stack behaves as a divider, so VCE1 follows vcc rather
        than VBE.
      - minor
-     - Kept on purpose: two diode drops under a 5.1 and 10.9 kohm divider
+     - Kept on purpose: two diode drops under a 6.1 and 9.9 kohm divider
        split VCE between Q1 and Q2 as vcc moves.
      - Row vce_op prints the VCE of every HBT.
    * - 12
