@@ -18,32 +18,36 @@ Weak code switches
 
 Cause: an hv NMOS switch under each sink resistor, driven from the 1.08 V
 logic rail, measured 145 ohm at tt and 290 ohm at slow_hot, which cost 4 to 8%
-of DAC gain and 7% of temperature drift. Fix: level shifters to vcc and current
+of DAC gain and 7% of temperature drift (exploratory runs of the rejected cut,
+outside the repository). Fix: level shifters to vcc and current
 steering at the sink drains. A plain cross-coupled shifter then kicked the
 shared gate line by 100 mV (2.7 LSB of settling error), so the steering pair is
-driven make-before-break, which brought it to 0.07 LSB.
+driven make-before-break. The dac bench now reads at most 0.25 LSB of error
+40 ns after a code change, at slow_hot.
 
 Untrimmed current off centre
 ----------------------------
 
 Cause: the DAC's nominal current was first set for 0.55 mA, while the replica
-and both base currents need about 0.50 mA, so tt trimmed to code 20 and the
-mid-scale current was 15% high. Fix: I_NOM of 0.474 mA puts the tt target at
-code 32, which leaves the range symmetric for the corners.
+and both base currents need about 0.50 mA, so the start-up bench at tt trimmed
+to code 20 and read the mid-scale current 15% high. Fix: I_NOM of 0.474 mA puts the tt target at
+code 32, which leaves the range symmetric for the corners. The start-up bench
+at tt now ends at code 32.
 
 Stability factor mu at 1.00003
 ------------------------------
 
 Cause: below the band the output sees Lc as a short behind the series match
 capacitor, so |S22| tends to 1 and mu, close to 1/|S22| there, sat 3e-5 above
-its limit at 0.1 GHz. Fix: a 1.5 kohm rppd from the output to ground gives the
-output some loss below the band, for 0.1 dB of gain. mu_min rose to 1.068 at tt.
+its limit at 0.1 GHz in the sp bench at tt. Fix: a 1.5 kohm rppd from the output to ground gives the
+output some loss below the band, for 0.1 dB of gain. The sp bench then reads
+mu_min of 1.068 at tt and at least 1.061 at every corner.
 
 Cascode-base divider
 --------------------
 
 Cause: a 1:1 divider over two diode drops put Q1's collector at about vcc/2 -
-0.07 V, so VCE1 was 0.92 V and VCE2 1.43 V at 2.7 V. A 0.68 ratio then moved
+0.07 V, so the op bench at tt read VCE1 of 0.92 V and VCE2 of 1.43 V at 2.7 V. A 0.68 ratio then moved
 the peak to Q1 at code 0, 1.41 V at fast_hot and 2.7 V, because the collector
 followed vcc too steeply. Fix: a 0.62 ratio (6.1 and 9.9 kohm). The highest VCE
 over codes, corners and both supply ends is 1.34 V, and VCE1 at the trimmed
@@ -53,16 +57,16 @@ NF penalty of the chosen Nx
 ---------------------------
 
 Cause: the first sweep tuned the source with Bs = Bopt and Gs = 20 mS, which is
-not what Lb does, and read a penalty of 0.62 dB. Fix: the reactance is tuned out
+not what Lb does, and the nx_sweep bench read a penalty of 0.62 dB at tt. Fix: the reactance is tuned out
 in series, Zs = 50 + jXopt, as the input inductor does. The penalty is then
-0.05 dB.
+0.048 dB.
 
 SAR clocked twice per edge
 --------------------------
 
 Cause: an adc_bridge with in_low below in_high passes each clock edge through X,
-and Icarus counts 0 to X and X to 1 as two rising edges. The search finished in
-0.43 us with wrong codes. Fix: equal thresholds at half the logic rail.
+and Icarus counts 0 to X and X to 1 as two rising edges. In benches/sar_cosim.sp
+the search finished in 0.43 us with wrong codes. Fix: equal thresholds at half the logic rail.
 
 ngspice control language
 ------------------------
@@ -80,20 +84,22 @@ Cause: in a plain PMOS-input StrongARM at a 0.2 V input level and a 1.08 V
 rail, the input pair dropped into triode before the latch engaged, so the
 latch devices' mismatch reached the input almost undivided (a 10 mV shift on
 one latch NMOS moved the offset by 8.6 mV), and one sample already read
-1.9 mV. Fix: the PMOS pair integrates onto two nodes held low in reset, and
-those drive the inputs of an NMOS StrongARM precharged high, so the latch's
-own mismatch is divided by the preamplifier's gain of about 7. The offset sigma
-over 20 seeds at tt is 0.66 mV. Inverters after the latch make its outputs low
+1.9 mV (exploratory runs of the rejected cut, outside the repository). Fix: the
+PMOS pair integrates onto two nodes held low in reset, and those drive the
+inputs of an NMOS StrongARM precharged high, so the latch's own mismatch is
+divided by the preamplifier's gain of about 7. The latch_offset bench puts the
+offset sigma at 0.71 mV over 20 mismatch samples at tt (schematic). Inverters after the latch make its outputs low
 in reset, so the NOR SR latch still holds comp.
 
 Latch kickback
 --------------
 
 Cause: the reference side settles through 3 kohm and 5 pF (15 ns), so the pair's
--22 mV kick at reset left 1 mV of differential error at the next decision.
+-22 mV kick at reset left 1 mV of differential error at the next decision
+(benches/latch.sp before the fix).
 Fix: PMOS dummies with source and drain on NOR(dp, dn) turn on at reset and off
-after the decision, so their charge cancels the pair's. At 36 um the residue is
-0.02 mV.
+after the decision, so their charge cancels the pair's. At 36 um the latch
+bench reads a residue of 0.02 mV at tt and at most 0.057 mV at fast_hot.
 
 Latch hysteresis
 ----------------

@@ -80,7 +80,8 @@ Findings
      - serious
      - The cascode-base stack is two diode drops under a 0.62 divider, which
        splits VCE between Q1 and Q2. The highest VCE at the operating point is
-       1.34 V (slow_hot, 2.7 V, code 0). The start-up tone is -40 dBm.
+       1.34 V (op bench, schematic, slow_hot at 2.7 V and code 63, on Q2).
+       The start-up tone is -40 dBm.
      - Rows vce_op (codes 0, 32, 63 and trimmed, at 2.4 and 2.7 V) and
        vce_startup at every corner.
    * - 8

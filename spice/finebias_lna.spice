@@ -8,6 +8,8 @@ xdac vcc vdd_logic gnd code0 code1 code2 code3 code4 code5 iref ref ibias trim_d
 xlatch vdd_logic gnd strobe ref sense comp strongarm_latch
 
 * Input and emitter inductors, Q 10 models
+* Lb 2.5 nH tunes out Q1's input capacitance at 5.9 GHz, inside the 3 nH noise budget.
+* Le 0.25 nH sets the real part of the input match, with Lb's own loss.
 xlb rf_in base_in ind_q10 l={lb}
 xle emit gnd ind_q10 l={le}
 

@@ -66,7 +66,7 @@ rppd("RHALF", chain[5], "gnd", "20e-6", "0.7e-6", note="12.7 ohm: half an LSB, c
 rppd("RTOP", "vcc", "cbase", "1e-6", "23.25e-6", note="6.1 kohm: 56 uA stack, 0.1 mA budget")
 rppd("RBOT", "cbase", "stack1", "1e-6", "38.1e-6", note="9.9 kohm: 0.62 of vcc above two VBE")
 hbt("QD1", "stack1", "stack1", "stack2", 1, note="diode drop tracking VBE2")
-hbt("QD2", "stack2", "stack2", "gnd", 1)
+hbt("QD2", "stack2", "stack2", "gnd", 1, note="second drop, Nx=1 like QD1")
 cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10.8 pF: K above 1 to 20 GHz")
 
 # Wire loads, estimated until the core is drawn

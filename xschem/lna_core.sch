@@ -28,6 +28,7 @@ T {12.7 ohm: half an LSB, centres the SAR's truncation} 780 2240 0 0 0.25 0.25 {
 T {6.1 kohm: 56 uA stack, 0.1 mA budget} 1300 2240 0 0 0.25 0.25 {}
 T {9.9 kohm: 0.62 of vcc above two VBE} 1820 2240 0 0 0.25 0.25 {}
 T {diode drop tracking VBE2} 260 2500 0 0 0.25 0.25 {}
+T {second drop, Nx=1 like QD1} 780 2500 0 0 0.25 0.25 {}
 T {cascode base decap 10.8 pF: K above 1 to 20 GHz} 1300 2500 0 0 0.25 0.25 {}
 T {wire load estimate} 1820 2500 0 0 0.25 0.25 {}
 T {supply decap 25 pF} 1820 2760 0 0 0.25 0.25 {}
