@@ -5,6 +5,7 @@ rsource source rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
 
 .control
+set num_threads=1
 noise v(rf_out) vsource lin 1 5.9e9 5.9e9
 let nf_db = db(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)) / 2
 echo "nf_db = $&nf_db"

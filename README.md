@@ -35,7 +35,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | enable to final code (2 us or less) | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
 | tone gain in transient after power-up and trim (12 dB or more) | 15.98 | 15.83 | 14.83 | 16.37 | 15.71 |
 
-With mismatch of the bias path (20 fixed seeds), the core current after trim lies between -3.37% and +0.93% at tt and between -3.45% and +1.38% at fast_hot; before trim its sigma is 0.99% at tt. Total power after trim is 8.50 mW at tt and 2.5 V (limit 15 mW). The Nx sweep puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The SAR's self-checking bench ran 5064 checks with no failure, and no output is unknown after reset. The model, the SAR's OpenROAD flow and the layout are not built yet, so their rows stand in signoff/pending.
+With mismatch of the bias path (20 fixed seeds), the core current after trim lies between -3.37% and +0.93% at tt and between -3.45% and +1.38% at fast_hot; before trim its sigma is 0.99% at tt. Total power after trim is 8.50 mW at tt and 2.5 V (limit 15 mW). The Nx sweep puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The SAR's self-checking bench ran 5064 checks with no failure, and no output is unknown after reset. The start-up bench limits its time step to 0.5 ns; a rerun of it at tt with a 20 ps limit, outside CI, read the same code, core current and power and a tone gain of 15.98 dB against 15.98 dB. The model, the SAR's OpenROAD flow and the layout are not built yet, so their rows stand in signoff/pending.
 
 The Nx sweep behind the input device (`make nx-plot`, schematic, tt):
 
