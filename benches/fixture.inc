@@ -23,6 +23,7 @@ ccomp comp 0 10f
 * The seventh pass applies the final code, so later analyses run trimmed.
 .control
 set num_threads=1
+define bit(code, n) floor(code / 2^n) - 2 * floor(code / 2^(n + 1))
 op
 let high = v(vdd_logic)
 set logic_high = "$&high"
@@ -31,23 +32,12 @@ set weight = 32
 repeat 7
   let trial = $code + $weight
   set trial = "$&trial"
-  let rest = trial
-  let bit5 = floor(rest / 32)
-  let rest = rest - 32 * bit5
-  let bit4 = floor(rest / 16)
-  let rest = rest - 16 * bit4
-  let bit3 = floor(rest / 8)
-  let rest = rest - 8 * bit3
-  let bit2 = floor(rest / 4)
-  let rest = rest - 4 * bit2
-  let bit1 = floor(rest / 2)
-  let bit0 = rest - 2 * bit1
-  let level5 = $logic_high * bit5
-  let level4 = $logic_high * bit4
-  let level3 = $logic_high * bit3
-  let level2 = $logic_high * bit2
-  let level1 = $logic_high * bit1
-  let level0 = $logic_high * bit0
+  let level5 = $logic_high * bit(trial, 5)
+  let level4 = $logic_high * bit(trial, 4)
+  let level3 = $logic_high * bit(trial, 3)
+  let level2 = $logic_high * bit(trial, 2)
+  let level1 = $logic_high * bit(trial, 1)
+  let level0 = $logic_high * bit(trial, 0)
   alter vcode5 dc = level5
   alter vcode4 dc = level4
   alter vcode3 dc = level3

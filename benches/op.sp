@@ -12,17 +12,12 @@ foreach setting 64 0 32 63
   set label = trimmed
   if $setting < 64
     set label = code_$setting
-    let bits = $setting
-    let level5 = $logic_high * floor(bits / 32)
-    let bits = bits - 32 * floor(bits / 32)
-    let level4 = $logic_high * floor(bits / 16)
-    let bits = bits - 16 * floor(bits / 16)
-    let level3 = $logic_high * floor(bits / 8)
-    let bits = bits - 8 * floor(bits / 8)
-    let level2 = $logic_high * floor(bits / 4)
-    let bits = bits - 4 * floor(bits / 4)
-    let level1 = $logic_high * floor(bits / 2)
-    let level0 = $logic_high * (bits - 2 * floor(bits / 2))
+    let level5 = $logic_high * bit($setting, 5)
+    let level4 = $logic_high * bit($setting, 4)
+    let level3 = $logic_high * bit($setting, 3)
+    let level2 = $logic_high * bit($setting, 2)
+    let level1 = $logic_high * bit($setting, 1)
+    let level0 = $logic_high * bit($setting, 0)
     alter vcode5 dc = level5
     alter vcode4 dc = level4
     alter vcode3 dc = level3

@@ -7,7 +7,7 @@ DAC reference from the supply
 -----------------------------
 
 Cause: with the DAC reference taken from vcc through an rppd, the trimmed core
-current follows (vcc - VGS)/R after the trim, about 19% from 2.4 to 2.7 V.
+current follows (vcc - VGS)/R after the trim, about 19% from 2.4 to 2.7 V by hand calculation with VGS near 0.8 V.
 Fix: the DAC mirrors the bench reference current. Its NMOS diode has its
 source on R_ref, and each sink has its own rppd at the same voltage, so the
 sink currents are set by rppd ratios. The drift bench holds the code and moves
@@ -21,7 +21,8 @@ logic rail, measured 145 ohm at tt and 290 ohm at slow_hot, which cost 4 to 8%
 of DAC gain and 7% of temperature drift (exploratory runs of the rejected cut,
 outside the repository). Fix: level shifters to vcc and current
 steering at the sink drains. A plain cross-coupled shifter then kicked the
-shared gate line by 100 mV (2.7 LSB of settling error), so the steering pair is
+shared gate line by 100 mV (2.7 LSB of settling error, again in exploratory
+runs outside the repository), so the steering pair is
 driven make-before-break. The dac bench now reads at most 0.25 LSB of error
 40 ns after a code change, at slow_hot.
 
@@ -40,7 +41,8 @@ Stability factor mu at 1.00003
 Cause: below the band the output sees Lc as a short behind the series match
 capacitor, so |S22| tends to 1 and mu, close to 1/|S22| there, sat 3e-5 above
 its limit at 0.1 GHz in the sp bench at tt. Fix: a 1.5 kohm rppd from the output to ground gives the
-output some loss below the band, for 0.1 dB of gain. The sp bench then reads
+output some loss below the band, for 0.1 dB of gain (S21 at tt from 16.14 to
+16.02 dB in the sp bench). The sp bench then reads
 mu_min of 1.068 at tt and at least 1.061 at every corner.
 
 Cascode-base divider

@@ -113,7 +113,8 @@ Findings
      - Row vce_op prints the VCE of every HBT.
    * - 12
      - With the DAC reference taken from vcc through an rppd, a part trimmed
-       at 2.4 V that then sees 2.7 V draws about 19% more core current, and a
+       at 2.4 V that then sees 2.7 V draws about 19% more core current (hand
+       calculation with VGS near 0.8 V), and a
        part trimmed cold drifts further when it warms. Every bench trims and
        measures at one supply and temperature, so no row sees it.
      - serious

@@ -71,7 +71,7 @@ cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10
 
 # Wire loads, estimated until the core is drawn
 for net, farads in (("base", "15f"), ("casc", "10f"), ("emitter", "10f"), ("out", "10f")):
-    sheet.device("capa.sym", f"CW_{net}", {"p": net, "m": "gnd"}, note="wire load estimate" if net == "base" else "",
+    sheet.device("capa.sym", f"CW_{net}", {"p": net, "m": "gnd"}, note=f"wire load estimate {farads}",
                  value=farads, m=1)
 
 # Supply decap

@@ -30,7 +30,10 @@ T {9.9 kohm: 0.62 of vcc above two VBE} 1820 2240 0 0 0.25 0.25 {}
 T {diode drop tracking VBE2} 260 2500 0 0 0.25 0.25 {}
 T {second drop, Nx=1 like QD1} 780 2500 0 0 0.25 0.25 {}
 T {cascode base decap 10.8 pF: K above 1 to 20 GHz} 1300 2500 0 0 0.25 0.25 {}
-T {wire load estimate} 1820 2500 0 0 0.25 0.25 {}
+T {wire load estimate 15f} 1820 2500 0 0 0.25 0.25 {}
+T {wire load estimate 10f} 260 2760 0 0 0.25 0.25 {}
+T {wire load estimate 10f} 780 2760 0 0 0.25 0.25 {}
+T {wire load estimate 10f} 1300 2760 0 0 0.25 0.25 {}
 T {supply decap 25 pF} 1820 2760 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=casc}

@@ -100,7 +100,8 @@ for bit in range(6):
     weight = 2 ** bit
     mos("sg13_hv_nmos", f"MSTEER{bit}", "sum", f"steer{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight,
         f"steering pair, scaled by {weight}")
-    mos("sg13_hv_nmos", f"MDUMP{bit}", "vcc", f"dump{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight)
+    mos("sg13_hv_nmos", f"MDUMP{bit}", "vcc", f"dump{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight,
+        "dump side, equal to the steering side")
     mos("sg13_hv_nmos", f"MSINK{bit}", f"drain{bit}", "iref", f"source{bit}", "gnd", SINK_W, SINK_L, weight,
         f"{weight} LSB at the diode density")
     degeneration(bit, f"source{bit}")
@@ -112,26 +113,26 @@ for bit in range(6):
     mos("sg13_hv_pmos", f"MINVP{bit}", f"code_bar{bit}", f"code{bit}", "vdd_logic", "vdd_logic",
         INVERTER_PMOS_W, SWITCH_L, 1, "complement at vdd_logic")
     mos("sg13_hv_nmos", f"MINVN{bit}", f"code_bar{bit}", f"code{bit}", "gnd", "gnd",
-        INVERTER_NMOS_W, SWITCH_L, 1)
+        INVERTER_NMOS_W, SWITCH_L, 1, "complement at vdd_logic")
     mos("sg13_hv_nmos", f"MPULL{bit}", f"shift_bar{bit}", f"code{bit}", "gnd", "gnd",
         SHIFTER_NMOS_W, SWITCH_L, 1, "pull-down wins at 1.08 V")
     mos("sg13_hv_nmos", f"MPULLBAR{bit}", f"shift{bit}", f"code_bar{bit}", "gnd", "gnd",
-        SHIFTER_NMOS_W, SWITCH_L, 1)
+        SHIFTER_NMOS_W, SWITCH_L, 1, "pull-down wins at 1.08 V")
     mos("sg13_hv_pmos", f"MHOLD{bit}", f"shift_bar{bit}", f"shift{bit}", "vcc", "vcc",
         SHIFTER_PMOS_W, SHIFTER_PMOS_L, 1, "weak cross-coupled load")
     mos("sg13_hv_pmos", f"MHOLDBAR{bit}", f"shift{bit}", f"shift_bar{bit}", "vcc", "vcc",
-        SHIFTER_PMOS_W, SHIFTER_PMOS_L, 1)
+        SHIFTER_PMOS_W, SHIFTER_PMOS_L, 1, "weak cross-coupled load")
 
     # The shifter falls fast and rises slowly, and these inverters flip that, so the new
     # switch turns on before the old one turns off and the sink drain never collapses.
     mos("sg13_hv_pmos", f"MSTEERP{bit}", f"steer{bit}", f"shift_bar{bit}", "vcc", "vcc",
         DRIVER_PMOS_W, SWITCH_L, 1, "make-before-break driver")
     mos("sg13_hv_nmos", f"MSTEERN{bit}", f"steer{bit}", f"shift_bar{bit}", "gnd", "gnd",
-        DRIVER_NMOS_W, SWITCH_L, 1)
+        DRIVER_NMOS_W, SWITCH_L, 1, "make-before-break driver")
     mos("sg13_hv_pmos", f"MDUMPP{bit}", f"dump{bit}", f"shift{bit}", "vcc", "vcc",
-        DRIVER_PMOS_W, SWITCH_L, 1)
+        DRIVER_PMOS_W, SWITCH_L, 1, "make-before-break driver")
     mos("sg13_hv_nmos", f"MDUMPN{bit}", f"dump{bit}", f"shift{bit}", "gnd", "gnd",
-        DRIVER_NMOS_W, SWITCH_L, 1)
+        DRIVER_NMOS_W, SWITCH_L, 1, "make-before-break driver")
 
 # output mirror
 mos("sg13_hv_pmos", "MSUM", "sum", "sum", "vcc", "vcc", PMOS_W, PMOS_L, PMOS_INPUT,

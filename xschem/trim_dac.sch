@@ -22,47 +22,89 @@ T {always on, same drop as a steering switch} 780 160 0 0 0.25 0.25 {}
 T {fixed 51.19 LSB for 0.65 I_nom} 1300 160 0 0 0.25 0.25 {}
 T {R_unit/51.19 as 8 in parallel} 1820 160 0 0 0.25 0.25 {}
 T {steering pair, scaled by 1} 260 420 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 780 420 0 0 0.25 0.25 {}
 T {1 LSB at the diode density} 1300 420 0 0 0.25 0.25 {}
 T {R_unit/1: 8 x R_unit/8 in series} 1820 420 0 0 0.25 0.25 {}
 T {steering pair, scaled by 2} 1820 940 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 260 1200 0 0 0.25 0.25 {}
 T {2 LSB at the diode density} 780 1200 0 0 0.25 0.25 {}
 T {R_unit/2: 4 x R_unit/8 in series} 1300 1200 0 0 0.25 0.25 {}
 T {steering pair, scaled by 4} 1300 1460 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 1820 1460 0 0 0.25 0.25 {}
 T {4 LSB at the diode density} 260 1720 0 0 0.25 0.25 {}
 T {R_unit/4: 2 x R_unit/8 in series} 780 1720 0 0 0.25 0.25 {}
 T {steering pair, scaled by 8} 1820 1720 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 260 1980 0 0 0.25 0.25 {}
 T {8 LSB at the diode density} 780 1980 0 0 0.25 0.25 {}
 T {R_unit/8: 1 x R_unit/8 in parallel} 1300 1980 0 0 0.25 0.25 {}
 T {steering pair, scaled by 16} 1820 1980 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 260 2240 0 0 0.25 0.25 {}
 T {16 LSB at the diode density} 780 2240 0 0 0.25 0.25 {}
 T {R_unit/16: 2 x R_unit/8 in parallel} 1300 2240 0 0 0.25 0.25 {}
 T {steering pair, scaled by 32} 1820 2240 0 0 0.25 0.25 {}
+T {dump side, equal to the steering side} 260 2500 0 0 0.25 0.25 {}
 T {32 LSB at the diode density} 780 2500 0 0 0.25 0.25 {}
 T {R_unit/32: 4 x R_unit/8 in parallel} 1300 2500 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 1820 2500 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 260 2760 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 780 2760 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 1300 2760 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 1820 2760 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 260 3020 0 0 0.25 0.25 {}
 T {make-before-break driver} 780 3020 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 3020 0 0 0.25 0.25 {}
+T {make-before-break driver} 1820 3020 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 3280 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 780 3280 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 1300 3280 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 1820 3280 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 260 3540 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 780 3540 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 1300 3540 0 0 0.25 0.25 {}
 T {make-before-break driver} 1820 3540 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 3800 0 0 0.25 0.25 {}
+T {make-before-break driver} 780 3800 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 3800 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 1820 3800 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 260 4060 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 780 4060 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 1300 4060 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 1820 4060 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 260 4320 0 0 0.25 0.25 {}
 T {make-before-break driver} 780 4320 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 4320 0 0 0.25 0.25 {}
+T {make-before-break driver} 1820 4320 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 4580 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 780 4580 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 1300 4580 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 1820 4580 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 260 4840 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 780 4840 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 1300 4840 0 0 0.25 0.25 {}
 T {make-before-break driver} 1820 4840 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 5100 0 0 0.25 0.25 {}
+T {make-before-break driver} 780 5100 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 5100 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 1820 5100 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 260 5360 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 780 5360 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 1300 5360 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 1820 5360 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 260 5620 0 0 0.25 0.25 {}
 T {make-before-break driver} 780 5620 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 5620 0 0 0.25 0.25 {}
+T {make-before-break driver} 1820 5620 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 5880 0 0 0.25 0.25 {}
 T {complement at vdd_logic} 780 5880 0 0 0.25 0.25 {}
+T {complement at vdd_logic} 1300 5880 0 0 0.25 0.25 {}
 T {pull-down wins at 1.08 V} 1820 5880 0 0 0.25 0.25 {}
+T {pull-down wins at 1.08 V} 260 6140 0 0 0.25 0.25 {}
 T {weak cross-coupled load} 780 6140 0 0 0.25 0.25 {}
+T {weak cross-coupled load} 1300 6140 0 0 0.25 0.25 {}
 T {make-before-break driver} 1820 6140 0 0 0.25 0.25 {}
+T {make-before-break driver} 260 6400 0 0 0.25 0.25 {}
+T {make-before-break driver} 780 6400 0 0 0.25 0.25 {}
+T {make-before-break driver} 1300 6400 0 0 0.25 0.25 {}
 T {sink sum, Vsg near 1.1 V at 0.4 mA} 1820 6400 0 0 0.25 0.25 {}
 T {1:2 to the replica} 260 6660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MREF model=sg13_hv_nmos w=4.028u l=2u ng=1 m=33 spiceprefix=X ad=1.369p pd=8.735u as=1.369p ps=8.735u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
