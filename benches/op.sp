@@ -7,6 +7,9 @@ rload rf_out 0 50
 
 .control
 set vce_max_v = 0
+set vce_q2_max_v = 0
+set vce_q1_max_v = 0
+set vce_q1_min_v = 9
 * Code 64 stands for the trimmed code that the fixture left applied
 foreach setting 64 0 32 63
   set label = trimmed
@@ -29,20 +32,34 @@ foreach setting 64 0 32 63
 
   * Every HBT: Q1 slices, cascode, replica slices, stack diodes
   let vce = vector(5)
-  let vce[0] = v(xdut.xcore.casc) - v(xdut.xcore.emitter)
+  let vce[0] = v(xdut.xcore.casc) - v(xdut.emit)
   let vce[1] = v(xdut.col) - v(xdut.xcore.casc)
-  let vce[2] = v(xdut.ibias) - v(xdut.sense)
+  let vce[2] = v(xdut.ibias) - v(xdut.xcore.remit)
   let vce[3] = v(xdut.xcore.stack1) - v(xdut.xcore.stack2)
   let vce[4] = v(xdut.xcore.stack2)
   let highest = vecmax(vce)
   echo "vce_$label = $&highest"
-  let lowest_q1 = vce[0]
-  echo "vce_q1_$label = $&lowest_q1"
+  let q1 = vce[0]
+  let q2 = vce[1]
+  echo "vce_q1_$label = $&q1"
+  echo "vce_q2_$label = $&q2"
+  if q2 > $vce_q2_max_v
+    set vce_q2_max_v = "$&q2"
+  end
+  if q1 > $vce_q1_max_v
+    set vce_q1_max_v = "$&q1"
+  end
+  if q1 < $vce_q1_min_v
+    set vce_q1_min_v = "$&q1"
+  end
   let worst = vecmax(vce)
   if worst > $vce_max_v
     set vce_max_v = "$&worst"
   end
 end
 echo "vce_max_v = $vce_max_v"
+echo "vce_q2_max_v = $vce_q2_max_v"
+echo "vce_q1_max_v = $vce_q1_max_v"
+echo "vce_q1_min_v = $vce_q1_min_v"
 .endc
 .end

@@ -1,4 +1,4 @@
-finebias_lna power-up, bias trim with the SAR in d_cosim, then a 5.9 GHz tone
+finebias_lna power-up, bias trim with the SAR in d_cosim, then 5.9 GHz tones at -40 and -20 dBm
 .include $ROOT/spice/finebias_lna.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param logic_threshold={vdd_logic/2}
@@ -38,22 +38,24 @@ xbuf4 code4 sar_code4 vdd_logic 0 sg13g2_buf_2
 xbuf5 code5 sar_code5 vdd_logic 0 sg13g2_buf_2
 xbufs strobe sar_strobe vdd_logic 0 sg13g2_buf_2
 
-* Tone: -40 dBm available from 50 ohm, into 50 ohm
-vtone tone 0 sin(0 6.3246m 5.9g 2.95u)
+* Tones from 50 ohm into 50 ohm: -40 dBm for gain, then -20 dBm for the VCE peak.
+* The second source adds 56.9 mV from 2.97 us, an exact number of cycles later, so the phases line up.
+vtone tone step 0 sin(0 6.3246m 5.9g 2.95u)
+vstep step 0 sin(0 56.921m 5.9g 2.97u)
 rsource tone rf_in 50
 rload rf_out 0 50
 
 .save v(rf_out) v(done) v(enable) v(strobe) v(comp) i(vcc) i(vlogic) v(vcc) v(vdd_logic)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.save v(xdut.col) v(xdut.xcore.casc) v(xdut.xcore.emitter) v(xdut.ibias) v(xdut.sense) v(xdut.ref)
-.save v(xdut.xcore.stack1) v(xdut.xcore.stack2)
+.save v(xdut.col) v(xdut.xcore.casc) v(xdut.emit) v(xdut.ibias) v(xdut.sense) v(xdut.ref)
+.save v(xdut.xcore.stack1) v(xdut.xcore.stack2) v(xdut.xcore.remit)
 .save @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq1_2.qnpn13g2[ic]
 .save @q.xdut.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xq1_5.qnpn13g2[ic]
 .save @q.xdut.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xq1_7.qnpn13g2[ic]
 
 .control
 set num_threads=1
-tran 0.1n 2.97u 0 0.5n
+tran 0.1n 2.99u 0 0.5n
 
 let core = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic]
 let half = v(vdd_logic) / 2
@@ -69,14 +71,14 @@ meas tran core_trimmed avg core from=2.8u to=2.9u
 meas tran final_code find code at=2.9u
 meas tran power avg supply_power from=2.7u to=2.9u
 
-* Tone at the output, last 10 ns
+* Small tone at the output, its last 10 ns
 meas tran out_max max v(rf_out) from=2.96u to=2.97u
 meas tran out_min min v(rf_out) from=2.96u to=2.97u
 
-* Every HBT over the whole run
-let vce_q1 = v(xdut.xcore.casc) - v(xdut.xcore.emitter)
+* Every HBT over the whole run, large tone included
+let vce_q1 = v(xdut.xcore.casc) - v(xdut.emit)
 let vce_q2 = v(xdut.col) - v(xdut.xcore.casc)
-let vce_replica = v(xdut.ibias) - v(xdut.sense)
+let vce_replica = v(xdut.ibias) - v(xdut.xcore.remit)
 let vce_stack1 = v(xdut.xcore.stack1) - v(xdut.xcore.stack2)
 meas tran peak_q1 max vce_q1
 meas tran peak_q2 max vce_q2

@@ -10,8 +10,15 @@ Q1_DEVICES = 8          # Q1 = 8 x Nx=5: Nx 40 at 62.5 uA per emitter, 0.58 x Nx
 Q1_NX = 5
 REPLICA_DEVICES = 8     # replica = 8 x Nx=1: core/replica = 5, 0.5 mA
 
-PORTS = [("vcc", "inout"), ("gnd", "inout"), ("in", "in"), ("emit", "inout"), ("out", "out"),
-         ("ibias", "in"), ("sense", "out"), ("iref", "inout")]
+# Cascode-base divider, 0.57 of vcc above two VBE
+RTOP_L, RBOT_L = "26.3e-6", "34.8e-6"
+
+# Five times the core's DC emitter return (Le's loss resistor and the drawn return metal)
+RRET_W, RRET_L = "6e-6", "1.9e-6"
+RRET_NOTE = "3.7 ohm: 5 x the lumped Le loss, above the sense tap"
+
+PORTS = [("vcc", "inout"), ("gnd", "inout"), ("in", "in"), ("emit", "inout"), ("degen", "inout"),
+         ("out", "out"), ("ibias", "in"), ("sense", "out"), ("iref", "inout")]
 
 sheet = Schematic("lna_core", PORTS, "xschem/lna_core.py")
 
@@ -33,23 +40,25 @@ def cmim(name, top, bottom, w, l, m=1, note=""):
 
 # Input device and cascode
 for index in range(Q1_DEVICES):
-    hbt(f"Q1_{index}", "casc", "base", "emitter", Q1_NX,
+    hbt(f"Q1_{index}", "casc", "base", "emit", Q1_NX,
         note="Q1 slice: 8 x Nx=5 averages the 10% area draw" if index == 0 else "")
 hbt("Q2", "out", "cbase", "casc", 4, note="cascode: 0.6 mA per emitter, low C at out")
 
 # DC block and input capacitance
 cmim("CB", "in", "base", "40e-6", "40e-6", note="Cb 2.4 pF: DC block, part of the match")
 
-# Emitter degeneration, bypassed at RF
+# Emitter degeneration below Le, bypassed at RF; C_E's bottom plate sits on gnd
 for index in range(5):
-    rppd(f"RE_{index}", "emitter", "emit", "2e-6", "2.816e-6",
+    rppd(f"RE_{index}", "degen", "gnd", "2e-6", "2.816e-6",
          note="R_E = 5 replica units in parallel: 80 ohm, 0.2 V" if index == 0 else "")
-cmim("CE", "emitter", "emit", "65e-6", "65e-6", m=16, note="C_E 101 pF: above 100 pF for low-band stability")
+cmim("CE", "degen", "gnd", "65e-6", "65e-6", m=16, note="C_E 101 pF: above 100 pF for low-band stability")
 
 # Replica and its bias line
 for index in range(REPLICA_DEVICES):
-    hbt(f"QR_{index}", "ibias", "rbase", "sense", 1,
+    hbt(f"QR_{index}", "ibias", "rbase", "remit", 1,
         note="replica: 8 x Nx=1 at the core density" if index == 0 else "")
+sheet.device("sg13g2_pr/rsil.sym", "RRET", {"P": "remit", "M": "sense"}, note=RRET_NOTE,
+             model="rsil", w=RRET_W, l=RRET_L, b=0, m=1, body="gnd", spiceprefix="X")
 rppd("RCOMP", "ibias", "rbase", "1e-6", "96.2e-6", note="R_comp 25 kohm = 5 x R_iso: same base drop as Q1")
 rppd("RISO", "ibias", "base", "1e-6", "19.1e-6", note="R_iso 5 kohm: low-band shunt conductance, 0.25 dB NF")
 cmim("CBIAS", "ibias", "gnd", "50e-6", "50e-6", m=2, note="bias line decap 7.5 pF")
@@ -63,16 +72,11 @@ for index in range(5):
 rppd("RHALF", chain[5], "gnd", "20e-6", "0.7e-6", note="12.7 ohm: half an LSB, centres the SAR's truncation")
 
 # Cascode-base stack: two diode drops under a divider split VCE between Q1 and Q2
-rppd("RTOP", "vcc", "cbase", "1e-6", "23.25e-6", note="6.1 kohm: 56 uA stack, 0.1 mA budget")
-rppd("RBOT", "cbase", "stack1", "1e-6", "38.1e-6", note="9.9 kohm: 0.62 of vcc above two VBE")
+rppd("RTOP", "vcc", "cbase", "1e-6", RTOP_L, note="6.9 kohm: 60 uA stack, 0.1 mA budget")
+rppd("RBOT", "cbase", "stack1", "1e-6", RBOT_L, note="9.1 kohm: 0.57 of vcc above two VBE, so Q1 avalanches little")
 hbt("QD1", "stack1", "stack1", "stack2", 1, note="diode drop tracking VBE2")
 hbt("QD2", "stack2", "stack2", "gnd", 1, note="second drop, Nx=1 like QD1")
 cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10.8 pF: K above 1 to 20 GHz")
-
-# Wire loads, estimated until the core is drawn
-for net, farads in (("base", "15f"), ("casc", "10f"), ("emitter", "10f"), ("out", "10f")):
-    sheet.device("capa.sym", f"CW_{net}", {"p": net, "m": "gnd"}, note=f"wire load estimate {farads}",
-                 value=farads, m=1)
 
 # Supply decap
 cmim("CVCC", "vcc", "gnd", "65e-6", "65e-6", m=4, note="supply decap 25 pF")
