@@ -20,7 +20,7 @@ all: netlists rtl
 setup:
 	@missing=""; for tool in make patch; do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest klayout
 	@for tool in ngspice xschem iverilog vvp yosys $(SIGNOFF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
@@ -65,6 +65,22 @@ nx-plot: all
 
 logic:
 	bash benches/logic.sh
+
+# Core layout (block owned by the layout script's author; fill in)
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: build/xschem/lna_core.spice
+	@echo "lna_core layout is not drawn yet" >&2; exit 1
+
+layout-plot: build/gds/lna_core.gds
+	@echo "no layout plot yet" >&2; exit 1
+
+# Crossings of the ranges, run outside CI. The table is written even when a row misses,
+# so that the miss is recorded, and the target then fails with signoff's status.
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml -j 2; status=$$?; \
+	$(PYTHON) crossings/table.py || status=1; \
+	exit $$status
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending
