@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/finebias_lna.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
@@ -12,12 +13,22 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := nx_sweep sp noise op startup
 
-.PHONY: setup all schematics netlists rtl test signoff typical nx-plot logic pending clean
+.DEFAULT_GOAL := help
+BENCH ?= sp
+CORNER ?= tt
 
-all: netlists rtl
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot crossings pending clean
+
+help: ## list the targets
+	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-12s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
+
+all: netlists rtl ## netlist every schematic and compile the SAR for d_cosim
+
+bench: all layout ## one bench at one corner, for example make bench BENCH=sp CORNER=slow_hot
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Packages of a fresh machine: Debian's for the build, PyPI's for what the scripts import
-setup:
+setup: ## install the Python packages and check for the tools and the kit
 	@missing=""; for tool in make patch; do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest klayout
@@ -26,13 +37,13 @@ setup:
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 
 # Schematics are typed out by their block scripts
-schematics: $(SCHEMATICS)
+schematics: $(SCHEMATICS) ## type out the leaf schematics from their scripts
 
 xschem/%.sch: xschem/%.py xschem/schgen.py
 	cd xschem && $(PYTHON) $*.py
 
 # xschem needs its own folder under HOME in a fresh environment
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) ## netlist the leaf schematics with xschem
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
@@ -41,39 +52,50 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # SAR model for d_cosim
-rtl: build/rtl/trim_sar_cosim.vvp
+rtl: build/rtl/trim_sar_cosim.vvp ## compile the SAR and its d_cosim wrapper with Icarus
 
 build/rtl/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
 # Tests: the project's own pytest, then the whole sign-off
-test: all
+test: all layout ## pytest, then the whole sign-off of every configuration (what CI runs)
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # The whole sign-off; only a last line of SIGNOFF PASS is signed off
-signoff: all
-	$(SIGNOFF) run $(CONFIG)
+signoff: all layout ## the whole sign-off of every configuration in signoff/
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Main job: every transistor bench at the typical corner
-typical: all
+typical: all layout ## every transistor bench of the whole LNA at tt
 	@for bench in $(TYPICAL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-nx-plot: all
+nx-plot: all ## redraw doc/nx_sweep.png from the Nx sweep at tt
 	$(PYTHON) -m finebias.nx_plot --output doc/nx_sweep.png
 
-logic:
+logic: ## the SAR's self-checking bench and reset test in Icarus
 	bash benches/logic.sh
 
-# Core layout (block owned by the layout script's author; fill in)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-plot
+
+# Core layout, drawn by the Magic script over the kit's PCells
 layout: build/gds/lna_core.gds
 
-build/gds/lna_core.gds: build/xschem/lna_core.spice
-	@echo "lna_core layout is not drawn yet" >&2; exit 1
+# Device sizes come from the schematic's netlist; Magic runs in its own folder so no stale .mag is loaded
+build/gds/lna_core.gds: build/xschem/lna_core.spice layout/lna_core.tcl layout/pcells.py
+	@mkdir -p build/gds
+	rm -rf build/layout $@
+	$(PYTHON) layout/pcells.py $< build/layout/cells
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl \
+	  $(CURDIR)/$< cells $(CURDIR)/$@ < /dev/null > magic.log 2>&1
+	@if grep -q '^Error\|^invalid command' build/layout/magic.log || [ ! -s $@ ]; then \
+	  tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 
+# Picture of the layout for the documentation
 layout-plot: build/gds/lna_core.gds
-	@echo "no layout plot yet" >&2; exit 1
+	$(PYTHON) layout/plot.py $< doc/lna_core_layout.png
 
 # Crossings of the ranges, run outside CI. The table is written even when a row misses,
 # so that the miss is recorded, and the target then fails with signoff's status.
@@ -82,8 +104,8 @@ crossings: all
 	$(PYTHON) crossings/table.py || status=1; \
 	exit $$status
 
-pending:
+pending: ## print the rows and parts still open (signoff/pending)
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-clean:
+clean: ## remove build/
 	rm -rf build

@@ -109,3 +109,41 @@ Latch hysteresis
 Cause: a NOR input loaded the two latch nodes differently depending on the held
 state, which gave about 1 mV of hysteresis that moved with the time step. Fix:
 an inverter on each latch node before the SR latch.
+
+Failures met while repairing the first cut for layout and large signals.
+
+Le left on ground after the emitter reorder
+-------------------------------------------
+
+Cause: when the emitter return was reordered (Q1's emitters, then Le, then
+R_E and C_E to gnd), the top level kept its old ``xle emit gnd`` line, so
+R_E was bypassed and the op bench at tt read VCE1 of 0.12 V at the trimmed
+code. Fix: Le now runs from ``emit`` to ``degen`` through the two named route
+inductors, and the op bench prints VCE1 and VCE2 apart at every code.
+
+Q1 avalanche at 2.7 V
+---------------------
+
+Cause: with the cascode-base ratio at 0.65 and 100 ohm in Lc's feed, Q1 sat at
+1.27 V at fast_hot and 2.7 V. Its avalanche current raised the core current
+against the replica, whose collector sits near its base. A scratch bench of
+trim codes around the crossing (the RF benches' fixture, schematic) read a
+core-to-replica ratio of 5.066 at fast_hot against 5.009 at tt, and put the
+comparator crossing 1.77% above target at fast_hot, against the half LSB
+(0.6%) that the SAR's truncation asks for. Halving R_iso and R_comp only
+brought the ratio to 5.051, because most of the error is collector
+multiplication and not the base-current drop. Fix: a 0.57 ratio (6.9 and
+9.1 kohm) and 120 ohm in the feed, which puts VCE1 at 1.17 V there (op bench),
+the ratio at 5.032 and the crossing at +1.09%. The start-up bench then read a
+trimmed mean of +0.18% over 20 mismatch samples at fast_hot (schematic).
+
+Q2 at code 0
+------------
+
+The larger feed resistor makes Q2's VCE follow the current. At the trimmed
+codes Q2 stays at 1.05 V or less at 2.7 V at every corner, but at code 0
+(0.65 of the nominal current) it reaches 1.14 V at fast_cold and 2.7 V in the
+op bench, above the 1.10 V that keeps the -20 dBm tone's peak under 1.5 V.
+We kept it, because the search never applies code 0 while a signal is
+present, and a lower ratio would put VCE1 under 0.9 V at slow_cold and 2.4 V.
+The vce_op row (1.5 V at every code) still holds, with 1.26 V at worst.
