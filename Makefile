@@ -78,10 +78,9 @@ logic: ## the SAR's self-checking bench and reset test in Icarus
 	bash benches/logic.sh
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout layout-plot
 
 # Core layout, drawn by the Magic script over the kit's PCells
-layout: build/gds/lna_core.gds
+layout: build/gds/lna_core.gds ## the lna_core GDS from its Magic script and the schematic's device sizes
 
 # Device sizes come from the schematic's netlist; Magic runs in its own folder so no stale .mag is loaded
 build/gds/lna_core.gds: build/xschem/lna_core.spice layout/lna_core.tcl layout/pcells.py
@@ -94,7 +93,7 @@ build/gds/lna_core.gds: build/xschem/lna_core.spice layout/lna_core.tcl layout/p
 	  tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 
 # Picture of the layout for the documentation
-layout-plot: build/gds/lna_core.gds
+layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS
 	$(PYTHON) layout/plot.py $< doc/lna_core_layout.png
 
 # Crossings of the ranges, run outside CI. The table is written even when a row misses,

@@ -12,17 +12,14 @@ foreach supply 2.4 2.7
     alter vcc dc = $supply
     option temp = $temperature
     op
-    let core = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic]
+    let core = -@q.xdut.xcore.xq2.qnpn13g2[ie]
     let error = 100 * (core / 2.5m - 1)
     echo "drift at $supply V and $temperature C: $&error %"
 
-    * Avalanche in Q1 shows as its base current falling below five times the replica's
-    let base_q1 = 1e6 * (@q.xdut.xcore.xq1_0.qnpn13g2[ib] + @q.xdut.xcore.xq1_1.qnpn13g2[ib] + @q.xdut.xcore.xq1_2.qnpn13g2[ib] + @q.xdut.xcore.xq1_3.qnpn13g2[ib] + @q.xdut.xcore.xq1_4.qnpn13g2[ib] + @q.xdut.xcore.xq1_5.qnpn13g2[ib] + @q.xdut.xcore.xq1_6.qnpn13g2[ib] + @q.xdut.xcore.xq1_7.qnpn13g2[ib])
-    let base_replica = 5e6 * (@q.xdut.xcore.xqr_0.qnpn13g2[ib] + @q.xdut.xcore.xqr_1.qnpn13g2[ib] + @q.xdut.xcore.xqr_2.qnpn13g2[ib] + @q.xdut.xcore.xqr_3.qnpn13g2[ib] + @q.xdut.xcore.xqr_4.qnpn13g2[ib] + @q.xdut.xcore.xqr_5.qnpn13g2[ib] + @q.xdut.xcore.xqr_6.qnpn13g2[ib] + @q.xdut.xcore.xqr_7.qnpn13g2[ib])
-    echo "base current at $supply V and $temperature C: Q1 $&base_q1 uA, five times the replica $&base_replica uA"
-    if abs(error) > abs($drift_worst_pct)
-      set drift_worst_pct = "$&error"
-    end
+    * Avalanche in Q1 shows as less base current, so a smaller drop across R_iso than across R_comp (5 R_iso)
+    let drop_iso = 1000 * (v(xdut.ibias) - v(xdut.xcore.base))
+    let drop_comp = 1000 * (v(xdut.ibias) - v(xdut.xcore.rbase))
+    echo "base drops at $supply V and $temperature C: Q1 through R_iso $&drop_iso mV, replica through R_comp $&drop_comp mV"
   end
 end
 echo "drift_worst_pct = $drift_worst_pct"

@@ -49,15 +49,14 @@ rload rf_out 0 50
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .save v(xdut.col) v(xdut.xcore.casc) v(xdut.emit) v(xdut.ibias) v(xdut.sense) v(xdut.ref)
 .save v(xdut.xcore.stack1) v(xdut.xcore.stack2) v(xdut.xcore.remit)
-.save @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq1_2.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xq1_5.qnpn13g2[ic]
-.save @q.xdut.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xq1_7.qnpn13g2[ic]
+* Q2's emitter carries the collector currents of all eight Q1 slices, whose names the extraction does not keep
+.save @q.xdut.xcore.xq2.qnpn13g2[ie]
 
 .control
 set num_threads=1
 tran 0.1n 2.99u 0 0.5n
 
-let core = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic]
+let core = -@q.xdut.xcore.xq2.qnpn13g2[ie]
 let half = v(vdd_logic) / 2
 let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half) + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
 let supply_power = -(v(vcc) * i(vcc) + v(vdd_logic) * i(vlogic))

@@ -1,6 +1,6 @@
 * finebias_lna top level: core, load, trim DAC, latch, Lb and Le, wire loads
 .subckt finebias_lna vcc vdd_logic gnd rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp
-+ lb=2.5n le=0.2n lroute_emit=0.02n lroute_degen=0.03n
++ lb=2.0n le=0.12n lroute_emit=0.031n lroute_degen=0.072n
 
 xcore vcc gnd base_in emit degen col ibias sense ref lna_core
 xload vcc col rf_out gnd lna_load
@@ -8,10 +8,11 @@ xdac vcc vdd_logic gnd code0 code1 code2 code3 code4 code5 iref ref ibias trim_d
 xlatch vdd_logic gnd strobe ref sense comp strongarm_latch
 
 * Input and emitter inductors, Q 10 models
-* Lb 2.5 nH tunes out Q1's input capacitance at 5.9 GHz, inside the 3 nH noise budget.
-* Le sets the real part of the input match, with Lb's own loss. Its 0.25 nH
-* includes the drawn emitter routes, which Magic does not extract, so they are
-* named here and the lumped Le is the rest.
+* Lb 2.0 nH tunes out the input capacitance of the extracted core at 5.9 GHz, inside the 3 nH noise budget.
+* Le sets the real part of the input match, with Lb's own loss. The emitter
+* loop is 0.223 nH, of which 0.103 nH are the drawn routes inside the core
+* (estimated from the layout, because Magic extracts no inductance). They are
+* named here, and the lumped Le is the rest.
 xlb rf_in base_in ind_q10 l={lb}
 xle emit_port degen_port ind_q10 l={le}
 lroute_emit emit emit_port {lroute_emit}

@@ -14,8 +14,8 @@ REPLICA_DEVICES = 8     # replica = 8 x Nx=1: core/replica = 5, 0.5 mA
 RTOP_L, RBOT_L = "26.3e-6", "34.8e-6"
 
 # Five times the core's DC emitter return (Le's loss resistor and the drawn return metal)
-RRET_W, RRET_L = "6e-6", "1.9e-6"
-RRET_NOTE = "3.7 ohm: 5 x the lumped Le loss, above the sense tap"
+RRET_W, RRET_L = "6e-6", "1.52e-6"
+RRET_NOTE = "3.26 ohm: with its metal, 5 x the core return (Le loss and metal)"
 
 PORTS = [("vcc", "inout"), ("gnd", "inout"), ("in", "in"), ("emit", "inout"), ("degen", "inout"),
          ("out", "out"), ("ibias", "in"), ("sense", "out"), ("iref", "inout")]

@@ -20,7 +20,7 @@ T {Cb 2.4 pF: DC block, part of the match} 780 680 0 0 0.25 0.25 {}
 T {R_E = 5 replica units in parallel: 80 ohm, 0.2 V} 1300 680 0 0 0.25 0.25 {}
 T {C_E 101 pF: above 100 pF for low-band stability} 1820 940 0 0 0.25 0.25 {}
 T {replica: 8 x Nx=1 at the core density} 260 1200 0 0 0.25 0.25 {}
-T {3.7 ohm: 5 x the lumped Le loss, above the sense tap} 260 1720 0 0 0.25 0.25 {}
+T {3.26 ohm: with its metal, 5 x the core return (Le loss and metal)} 260 1720 0 0 0.25 0.25 {}
 T {R_comp 25 kohm = 5 x R_iso: same base drop as Q1} 780 1720 0 0 0.25 0.25 {}
 T {R_iso 5 kohm: low-band shunt conductance, 0.25 dB NF} 1300 1720 0 0 0.25 0.25 {}
 T {bias line decap 7.5 pF} 1820 1720 0 0 0.25 0.25 {}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1780 1470 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 1740 1500 0 0 {name=l80 lab=rbase}
 C {lab_pin.sym} 1780 1530 0 0 {name=l81 lab=remit}
 C {lab_pin.sym} 1780 1500 0 0 {name=l82 lab=gnd}
-C {sg13g2_pr/rsil.sym} 200 1760 0 0 {name=RRET model=rsil w=6e-6 l=1.9e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 1760 0 0 {name=RRET model=rsil w=6e-6 l=1.52e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 1730 0 0 {name=l83 lab=remit}
 C {lab_pin.sym} 200 1790 0 0 {name=l84 lab=sense}
 C {sg13g2_pr/rppd.sym} 720 1760 0 0 {name=RCOMP model=rppd w=1e-6 l=96.2e-6 b=0 m=1 body=gnd spiceprefix=X}

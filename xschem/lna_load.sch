@@ -12,7 +12,7 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=gnd}
 T {120 ohm: drops 0.3 V so neither Q1 nor Q2 takes the supply excess} 260 160 0 0 0.25 0.25 {}
 T {10 pF: Lc's cold end at RF ground} 780 160 0 0 0.25 0.25 {}
 T {Lc: tank with Q2 and the match at 5.9 GHz} 1300 160 0 0 0.25 0.25 {}
-T {rsil de-Q: S21 near 16 dB, K above 1} 1820 160 0 0 0.25 0.25 {}
+T {rsil de-Q: S21 near 15.5 dB extracted, K above 1} 1820 160 0 0 0.25 0.25 {}
 T {series match to 50 ohm} 260 420 0 0 0.25 0.25 {}
 T {1.5 kohm: output loss below the band, mu above 1} 780 420 0 0 0.25 0.25 {}
 T {CM bottom plate estimate 1.4f} 1300 420 0 0 0.25 0.25 {}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 720 230 0 0 {name=l4 lab=gnd}
 C {ind.sym} 1240 200 0 0 {name=LC value=2.2n spiceprefix=X format="@spiceprefix@name @pinlist ind_q10 l=@value"}
 C {lab_pin.sym} 1240 170 0 0 {name=l5 lab=feed}
 C {lab_pin.sym} 1240 230 0 0 {name=l6 lab=in}
-C {sg13g2_pr/rsil.sym} 1760 200 0 0 {name=RDEQ model=rsil w=2e-6 l=100e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1760 200 0 0 {name=RDEQ model=rsil w=2e-6 l=115e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 0 {name=l7 lab=feed}
 C {lab_pin.sym} 1760 230 0 0 {name=l8 lab=in}
 C {sg13g2_pr/cap_cmim.sym} 200 460 0 0 {name=CM model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
