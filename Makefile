@@ -98,7 +98,7 @@ layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS
 
 # Crossings of the ranges, run outside CI. The table is written even when a row misses,
 # so that the miss is recorded, and the target then fails with signoff's status.
-crossings: all
+crossings: all layout ## each block's shortest bench at the crossings of the ranges, outside CI
 	$(SIGNOFF) run crossings/crossings.toml -j 2; status=$$?; \
 	$(PYTHON) crossings/table.py || status=1; \
 	exit $$status

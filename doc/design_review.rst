@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They worked concrete cases by
 hand. The table below keeps each finding with the fix that went into the first
 cut and the test or run that covers it. A second review of the plan, also done
-by reading alone, added cases 12 to 14.
+by reading alone, added cases 12 to 14. A review of the first cut, which reran
+single benches, added cases 15 to 19, and a review of the changed plan added
+cases 20 to 23.
 
 Findings
 --------
@@ -137,7 +139,111 @@ Findings
        layout that adds emitter resistance or base capacitance could miss NF
        or S11 while the schematic benches pass.
      - serious
-     - Not built yet. The core's configuration of kind analog must place the
-       extracted core in the complete LNA for the sp, noise, op and start-up
-       benches at every corner.
-     - Pending row layout-lna_core.
+     - lna_core is drawn, and signoff/finebias_lna.toml gives it its layout
+       key, so every bench of the whole LNA simulates the extracted core
+       (capacitance only) at every corner.
+     - Every row of signoff/finebias_lna.toml, judged on the extracted core.
+
+Review of the first cut and of the changed plan
+-----------------------------------------------
+
+One reviewer read the landed first cut and reran single benches at single
+corners to show each case (15 to 19). The plan was then changed for cases 15,
+17 and 18, and a reviewer who had no part in it read the specification and
+the changed plan and worked the cases by hand (20 to 23). The circuit that was
+built departs from that plan in two values (a cascode-base ratio of 0.57 and
+120 ohm in Lc's feed, where the plan had about 0.65 and 100 ohm), which the
+bounds of cases 20 and 22 allow, so it was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - C_E's bottom plate sat on the top of Le, so about 0.48 pF of plate to
+       substrate resonated with Le near 15 GHz. With that capacitance added to
+       the sp bench, K read -20.9 at tt.
+     - serious
+     - The emitter return runs Q1's emitters, Le, then R_E parallel C_E to
+       gnd, and every C_E plate has its Metal5 bottom plate on gnd. The
+       remaining bottom plates of the core sit on gnd too, except CB's (on
+       Q1's base, about 11 fF), and the load's series capacitor carries a
+       1.4 fF estimate on rf_out.
+     - Rows rollett_k and stability_mu at every corner with the extracted
+       core: K at least 19.5 and mu at least 1.061 from 0.1 to 20 GHz.
+   * - 16
+     - The drawn emitter routes add inductance to Le that Magic does not
+       extract. 0.1 nH in series with C_E cost about 1 dB of S21 at slow_hot.
+     - serious
+     - The emitter loop is estimated from the drawn geometry as flat straps
+       (layout/README.md has each segment): 0.031 nH from Q1's emitters to
+       the emit pin and 0.072 nH from degen through C_E to ground. Both are
+       named inductors in the top level (lroute_emit, lroute_degen) and the
+       lumped Le is the rest of the 0.223 nH loop.
+     - Rows s21_band, s11_band and nf_5g9 with the extracted core and those
+       elements, at every corner.
+   * - 17
+     - The VCE rows saw only a -40 dBm tone. A -20 dBm tone took Q2 to
+       1.58 V at fast_cold.
+     - serious
+     - The start-up bench follows its -40 dBm tone with 20 ns at -20 dBm,
+       and vce_peak_v covers the whole run. Q2's DC point is lowered by
+       120 ohm in Lc's feed, decoupled by 10 pF at Lc.
+     - Row vce_startup at every corner.
+   * - 18
+     - Le's loss resistor sat in the core's DC emitter return with nothing
+       to match it in the replica, so the trim was centred about 1% low.
+     - serious
+     - RRET (rsil, 3.26 ohm) sits between the replica's emitters and the
+       sense tap. With the replica's return metal (0.868 ohm) it makes five
+       times the core's return, which is Le's loss (0.445 ohm) and the
+       core's metal (0.380 ohm), by hand calculation from the drawn layout.
+       R_ref's half LSB was checked against the simulated crossing at all
+       five corners, and the crossings average +0.59% against the +0.6% the
+       truncating SAR asks for, so it was kept.
+     - Rows core_current_mismatch, core_current_mismatch_fast_hot and the
+       project's row core_current_mismatch_mean (20 samples at tt and
+       fast_hot).
+   * - 19
+     - The RF, op and drift benches trim with an ideal comparison, which may
+       land one code away from the real loop.
+     - minor
+     - The README states that the RF, op and drift rows are judged at the
+       code of the operating-point search, and the start-up bench prints
+       that code (fixture_code) beside the latch and SAR's own (final_code).
+     - Start-up bench at every corner.
+   * - 20
+     - No cascode-base ratio alone met the headroom bounds, because Q2's VBE
+       runs 50 to 80 mV above the stack diodes'.
+     - serious
+     - 120 ohm in Lc's feed and a ratio of 0.57. At the trimmed code Q2 sits
+       at 1.05 V or less at 2.7 V at every corner. At code 0 it reaches
+       1.14 V, above the 1.10 V bound, which we kept (doc/design_notes.rst).
+     - Op bench, which prints VCE of Q1 and Q2 at codes 0, 32, 63 and
+       trimmed at 2.4 and 2.7 V, and row vce_startup.
+   * - 21
+     - The slow corners ran the start-up bench at 2.4 V only, where Q2's
+       highest DC point is at slow process and 2.7 V.
+     - serious
+     - The start-up bench also runs at 2.7 V at slow_cold and slow_hot.
+     - The project's row vce_startup_high_supply.
+   * - 22
+     - Q1's avalanche current grows as Q1 takes the supply excess, and the
+       trim cannot see it.
+     - serious
+     - VCE1 at the trimmed code is 1.18 V or less at 2.7 V (1.30 V bound)
+       and 0.94 V at slow_cold and 2.4 V (0.9 V bound). The drift bench
+       prints the drops across R_iso and R_comp, which are equal when Q1's
+       base current is five times the replica's.
+     - Drift bench and row core_current_mismatch_mean at fast_hot.
+   * - 23
+     - The five-times return resistance needed a fixed place and value.
+     - minor
+     - Between the replica's emitters and the sense tap, sized from the
+       final Le and the drawn metal (case 18).
+     - Row core_current_mismatch_mean.

@@ -100,13 +100,14 @@ counted with the resistors, not here.
 | RRET's upper stack Via1 to Via3, 50 cuts each | 0.540 |
 | Metal1 from RRET's foot to R_Erep's head (the sense tap) | 0.062 |
 | Metal total | 0.868 |
-| RRET, rsil 7 ohm/sq, w 6 um, l 1.9 um | 2.217 |
-| Total to the sense tap | 3.084 |
+| RRET, rsil w 6 um, l 1.52 um, with its heads as the kit's model gives them | 3.26 |
+| Total to the sense tap | 4.13 |
 
-The core's metal is 0.380 ohm, so a 1:5 ratio asks for 1.900 ohm from the replica's emitters to the
-sense tap. With Le's loss resistor in the core's return as well (0.741 ohm for 0.2 nH at Q 10), it
-asks for 5.607 ohm, which RRET meets at 4.74 ohm (l = 4.06 um at w = 6 um). Without Le it would be
-1.03 ohm (l = 0.88 um).
+The core's DC return is Le's loss resistor (0.445 ohm for the lumped 0.12 nH at Q 10) and the
+core's metal (0.380 ohm), 0.825 ohm in all, so a 1:5 ratio asks for 4.125 ohm from the replica's
+emitters to the sense tap. RRET is sized for that with the replica's metal. The extraction is
+capacitance only, so the simulated benches see RRET and Le's loss but not the metal, which puts the
+simulated core current about 0.2% above the drawn part's.
 
 ## Emitter loop inductance
 
@@ -123,14 +124,12 @@ length runs from the current's centroid to the pin.
 | gnd: upper half, its plate and the Metal1 strip past emit | 130 and 40 | 130 and 6.2 | 0.5 | 0.061 |
 
 The halves are fed in parallel, which gives 0.031 nH on the emit side, 0.049 nH from degen into C_E
-and 0.023 nH back to gnd, 0.103 nH in all. The top level names 0.02 nH (lroute_emit) and 0.03 nH
-(lroute_degen) for these routes; the drawn figures are 0.031 nH and 0.072 nH.
+and 0.023 nH back to gnd, 0.103 nH in all. The top level names them lroute_emit (0.031 nH) and
+lroute_degen (0.072 nH), and the lumped Le is the rest of the emitter loop.
 
 ## Known limits
 
 Signoff names an extracted npn13G2 after the schematic only when it is alone on its nets. The eight
-Q1 slices share collector, base and emitter, so they come out as X44 to X51 and the testbench probes
-`@q.xdut.xcore.xq1_0.qnpn13g2[ic]` to `xq1_7` find nothing in the extracted core. Q2, QD1 and QD2 keep
-their names. The replica's eight slices (XQR_0 to XQR_7, probed by the drift bench) share their nets
-too and are renamed the same way. The sum of Q1's collector currents equals Q2's emitter current,
-which can be probed instead.
+Q1 slices share collector, base and emitter, so they come out as X44 to X51, and the replica's eight
+slices are renamed the same way. Q2, QD1 and QD2 keep their names, so the testbenches take the core
+current from Q2's emitter, which carries the collector currents of all eight Q1 slices.
