@@ -15,6 +15,9 @@ foreach supply 2.4 2.7
     let core = -@q.xdut.xcore.xq2.qnpn13g2[ie]
     let error = 100 * (core / 2.5m - 1)
     echo "drift at $supply V and $temperature C: $&error %"
+    if abs(error) > abs($drift_worst_pct)
+      set drift_worst_pct = "$&error"
+    end
 
     * Avalanche in Q1 shows as less base current, so a smaller drop across R_iso than across R_comp (5 R_iso)
     let drop_iso = 1000 * (v(xdut.ibias) - v(xdut.xcore.base))

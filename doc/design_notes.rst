@@ -132,18 +132,48 @@ core-to-replica ratio of 5.066 at fast_hot against 5.009 at tt, and put the
 comparator crossing 1.77% above target at fast_hot, against the half LSB
 (0.6%) that the SAR's truncation asks for. Halving R_iso and R_comp only
 brought the ratio to 5.051, because most of the error is collector
-multiplication and not the base-current drop. Fix: a 0.57 ratio (6.9 and
-9.1 kohm) and 120 ohm in the feed, which puts VCE1 at 1.17 V there (op bench),
-the ratio at 5.032 and the crossing at +1.09%. The start-up bench then read a
-trimmed mean of +0.18% over 20 mismatch samples at fast_hot (schematic).
+multiplication and not the base-current drop. A 0.57 ratio and 120 ohm in the
+feed put VCE1 at 1.17 V there and the crossing at +1.09%, and the start-up
+bench read a trimmed mean of +0.18% over 20 mismatch samples at fast_hot on
+the schematic. With the extracted core the same circuit read a crossing of
++1.31% and a mean of +1.29% at fast_hot. Fix: a 0.52 ratio (7.7 and
+8.3 kohm) and 150 ohm in the feed, which puts VCE1 at 1.10 V at fast_hot and
+2.7 V and 0.90 V at slow_cold and 2.4 V (op bench, extracted core), and moves
+the fast_hot crossing 0.2% lower.
+
+Trim centre on the extracted core
+---------------------------------
+
+Cause: with the extracted core the comparator crossings (scratch bench of the
+codes around the trim, fixture search) sat at +0.54% to +1.31% over the five
+corners, against the +0.6% that the truncating SAR asks for, so every trimmed
+error leaned high. Part of the shift is the drawn metal, which the
+capacitance-only extraction leaves out: RRET is sized so that the replica's
+return, with its metal, is five times the core's, so the simulated replica
+return is about 1 ohm heavier than five times the core's and the simulated
+core current reads about 0.2% above the drawn part's. R_half from 12.7 to
+8 ohm put the nominal crossings at +0.30% to +0.89%, centred on +0.6%, but
+the 20 mismatch samples of the start-up bench still read a trimmed mean of
++0.69% at fast_hot (-0.02% at tt), about 0.4% above what the nominal crossing
+predicts there. Fix: R_half of 3.3 ohm (rppd 60 by 0.5 um), centred on the
+mismatch runs. The trimmed means are then -0.19% at tt and +0.35% at fast_hot
+(start-up bench, extracted core, 20 samples each).
+
+The row core_current_mismatch_mean took three runs on the extracted core:
++1.29% at fast_hot with a 0.57 ratio, 120 ohm and 12.7 ohm; +0.69% with a
+0.52 ratio, 150 ohm and 8 ohm; +0.35% with 3.3 ohm.
 
 Q2 at code 0
 ------------
 
-The larger feed resistor makes Q2's VCE follow the current. At the trimmed
-codes Q2 stays at 1.05 V or less at 2.7 V at every corner, but at code 0
-(0.65 of the nominal current) it reaches 1.14 V at fast_cold and 2.7 V in the
-op bench, above the 1.10 V that keeps the -20 dBm tone's peak under 1.5 V.
-We kept it, because the search never applies code 0 while a signal is
-present, and a lower ratio would put VCE1 under 0.9 V at slow_cold and 2.4 V.
-The vce_op row (1.5 V at every code) still holds, with 1.26 V at worst.
+The feed resistor makes Q2's VCE follow the current. At the trimmed codes Q2
+stays at 1.05 V or less at 2.7 V at every corner, but at code 0 (0.65 of the
+nominal current) it reaches 1.16 V at fast_hot and 2.7 V in the op bench
+(extracted core), above the 1.10 V that keeps the -20 dBm tone's peak under
+1.5 V. The cascode base is fed from vcc, so the feed resistor moves Q2 alone.
+With the 0.52 ratio, 135 ohm left Q2 at 1.18 V at code 0 and 150 ohm brings it
+to 1.16 V. About 185 ohm would meet 1.10 V, but Q2 would then sit near 0.6 V at slow_cold,
+2.4 V and code 63. We kept 150 ohm, because the search never parks at code 0
+while a signal is present, and a -20 dBm tone held at code 0 peaks at 1.43 V
+at fast_cold and 2.7 V, against 1.38 V at the trimmed code 30 (a fixed-code
+transient built on the sp bench's deck, extracted core, run once outside CI). The vce_op row (1.5 V at every code) holds with 1.21 V at worst.

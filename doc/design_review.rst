@@ -150,10 +150,15 @@ Review of the first cut and of the changed plan
 One reviewer read the landed first cut and reran single benches at single
 corners to show each case (15 to 19). The plan was then changed for cases 15,
 17 and 18, and a reviewer who had no part in it read the specification and
-the changed plan and worked the cases by hand (20 to 23). The circuit that was
-built departs from that plan in two values (a cascode-base ratio of 0.57 and
-120 ohm in Lc's feed, where the plan had about 0.65 and 100 ohm), which the
-bounds of cases 20 and 22 allow, so it was not reviewed again.
+the changed plan and worked the cases by hand (20 to 23).
+
+The circuit that was built departs from that plan in its values: a
+cascode-base ratio of 0.52 and 150 ohm in Lc's feed, where the plan had about
+0.65 and 100 ohm, because Q1's avalanche at 0.65 moved the trim 1.2% at
+fast_hot (doc/design_notes.rst). One reviewer who had no part in it read the
+specification and the change (then at 0.57 and 120 ohm) after it was first
+simulated and before sign-off, and reran single benches. Its three findings
+are cases 24 to 26, and the values were changed once more for them.
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +208,9 @@ bounds of cases 20 and 22 allow, so it was not reviewed again.
        sense tap. With the replica's return metal (0.868 ohm) it makes five
        times the core's return, which is Le's loss (0.445 ohm) and the
        core's metal (0.380 ohm), by hand calculation from the drawn layout.
-       R_ref's half LSB was checked against the simulated crossing at all
-       five corners, and the crossings average +0.59% against the +0.6% the
-       truncating SAR asks for, so it was kept.
+       R_half was recentred on the simulated trim of the extracted core
+       (3.3 ohm), so the trimmed mean over 20 mismatch samples is -0.19% at
+       tt and +0.35% at fast_hot.
      - Rows core_current_mismatch, core_current_mismatch_fast_hot and the
        project's row core_current_mismatch_mean (20 samples at tt and
        fast_hot).
@@ -221,9 +226,10 @@ bounds of cases 20 and 22 allow, so it was not reviewed again.
      - No cascode-base ratio alone met the headroom bounds, because Q2's VBE
        runs 50 to 80 mV above the stack diodes'.
      - serious
-     - 120 ohm in Lc's feed and a ratio of 0.57. At the trimmed code Q2 sits
-       at 1.05 V or less at 2.7 V at every corner. At code 0 it reaches
-       1.14 V, above the 1.10 V bound, which we kept (doc/design_notes.rst).
+     - 150 ohm in Lc's feed and a ratio of 0.52. At the trimmed code Q2 sits
+       at 1.05 V or less at 2.7 V at every corner (op bench, extracted
+       core). At code 0 it reaches 1.16 V, above the 1.10 V bound, which we
+       kept (case 24).
      - Op bench, which prints VCE of Q1 and Q2 at codes 0, 32, 63 and
        trimmed at 2.4 and 2.7 V, and row vce_startup.
    * - 21
@@ -236,10 +242,11 @@ bounds of cases 20 and 22 allow, so it was not reviewed again.
      - Q1's avalanche current grows as Q1 takes the supply excess, and the
        trim cannot see it.
      - serious
-     - VCE1 at the trimmed code is 1.18 V or less at 2.7 V (1.30 V bound)
-       and 0.94 V at slow_cold and 2.4 V (0.9 V bound). The drift bench
-       prints the drops across R_iso and R_comp, which are equal when Q1's
-       base current is five times the replica's.
+     - VCE1 at the trimmed code is 1.13 V or less at 2.7 V (1.30 V bound)
+       and 0.90 V at slow_cold and 2.4 V (0.9 V bound), op bench with the
+       extracted core. The drift bench prints the drops across R_iso and
+       R_comp, which are equal when Q1's base current is five times the
+       replica's.
      - Drift bench and row core_current_mismatch_mean at fast_hot.
    * - 23
      - The five-times return resistance needed a fixed place and value.
@@ -247,3 +254,31 @@ bounds of cases 20 and 22 allow, so it was not reviewed again.
      - Between the replica's emitters and the sense tap, sized from the
        final Le and the drawn metal (case 18).
      - Row core_current_mismatch_mean.
+   * - 24
+     - The reason first given for Q2's code-0 departure was wrong: VCE1 does
+       not depend on the feed resistor, so a larger one lowers Q2 alone. A
+       -20 dBm tone at code 0 took Q2 to 1.42 V at fast_cold and 2.7 V
+       (120 ohm), which the start-up row, run at the trimmed code, does not
+       see.
+     - minor
+     - The feed went from 120 to 150 ohm, which lowers Q2 at code 0 to
+       1.16 V at worst at 2.7 V. Meeting 1.10 V would take about 185 ohm and
+       leave Q2 near 0.6 V at slow_cold, 2.4 V and code 63, so the departure
+       is kept. The -20 dBm tone held at code 0 now peaks at 1.43 V at
+       fast_cold and 2.7 V (run once outside CI).
+     - Op bench (vce_q2_code_0 at 2.7 V at every corner) and row vce_op.
+   * - 25
+     - The VCE1 floor of 0.9 V at slow_cold and 2.4 V is met only at the
+       trimmed code. At code 63 VCE1 is 0.80 V there and 0.74 V at slow_hot
+       and 2.4 V.
+     - minor
+     - Declared here as an unmet plan bound. No row was shown to suffer, and
+       the trim lands on codes 29 to 34 at every corner and sample run.
+     - Op bench (vce_q1_min_v at 2.4 V).
+   * - 26
+     - The plan's ceiling of 1.30 V on VCE1 does not hold the trim's ratio
+       line: at 1.27 V the fast_hot crossing was +1.77%.
+     - minor
+     - The verified bound is VCE1 of 1.13 V or less at the trimmed code and
+       2.7 V, with the trimmed mean at fast_hot at +0.35% over 20 samples.
+     - Row core_current_mismatch_mean at fast_hot.

@@ -10,8 +10,8 @@ Q1_DEVICES = 8          # Q1 = 8 x Nx=5: Nx 40 at 62.5 uA per emitter, 0.58 x Nx
 Q1_NX = 5
 REPLICA_DEVICES = 8     # replica = 8 x Nx=1: core/replica = 5, 0.5 mA
 
-# Cascode-base divider, 0.57 of vcc above two VBE
-RTOP_L, RBOT_L = "26.3e-6", "34.8e-6"
+# Cascode-base divider, 0.52 of vcc above two VBE
+RTOP_L, RBOT_L = "29.3e-6", "31.8e-6"
 
 # Five times the core's DC emitter return (Le's loss resistor and the drawn return metal)
 RRET_W, RRET_L = "6e-6", "1.52e-6"
@@ -69,11 +69,11 @@ chain = ["iref"] + [f"refchain{index}" for index in range(1, 6)]
 for index in range(5):
     rppd(f"RREF_{index}", chain[index], chain[index + 1], "2e-6", "2.816e-6",
          note="R_ref = 5 R_Erep units at 100 uA" if index == 0 else "")
-rppd("RHALF", chain[5], "gnd", "20e-6", "0.7e-6", note="12.7 ohm: half an LSB, centres the SAR's truncation")
+rppd("RHALF", chain[5], "gnd", "60e-6", "0.5e-6", note="3.3 ohm: centres the truncating SAR on the mismatch runs at tt and fast_hot")
 
 # Cascode-base stack: two diode drops under a divider split VCE between Q1 and Q2
-rppd("RTOP", "vcc", "cbase", "1e-6", RTOP_L, note="6.9 kohm: 60 uA stack, 0.1 mA budget")
-rppd("RBOT", "cbase", "stack1", "1e-6", RBOT_L, note="9.1 kohm: 0.57 of vcc above two VBE, so Q1 avalanches little")
+rppd("RTOP", "vcc", "cbase", "1e-6", RTOP_L, note="7.7 kohm: 60 uA stack, 0.1 mA budget")
+rppd("RBOT", "cbase", "stack1", "1e-6", RBOT_L, note="8.3 kohm: 0.52 of vcc above two VBE, so Q1 avalanches little")
 hbt("QD1", "stack1", "stack1", "stack2", 1, note="diode drop tracking VBE2")
 hbt("QD2", "stack2", "stack2", "gnd", 1, note="second drop, Nx=1 like QD1")
 cmim("CCASC", "cbase", "gnd", "60e-6", "60e-6", m=2, note="cascode base decap 10.8 pF: K above 1 to 20 GHz")

@@ -26,9 +26,9 @@ T {R_iso 5 kohm: low-band shunt conductance, 0.25 dB NF} 1300 1720 0 0 0.25 0.25
 T {bias line decap 7.5 pF} 1820 1720 0 0 0.25 0.25 {}
 T {R_Erep unit 400 ohm: 0.2 V at 0.5 mA} 260 1980 0 0 0.25 0.25 {}
 T {R_ref = 5 R_Erep units at 100 uA} 780 1980 0 0 0.25 0.25 {}
-T {12.7 ohm: half an LSB, centres the SAR's truncation} 1300 2240 0 0 0.25 0.25 {}
-T {6.9 kohm: 60 uA stack, 0.1 mA budget} 1820 2240 0 0 0.25 0.25 {}
-T {9.1 kohm: 0.57 of vcc above two VBE, so Q1 avalanches little} 260 2500 0 0 0.25 0.25 {}
+T {3.3 ohm: centres the truncating SAR on the mismatch runs at tt and fast_hot} 1300 2240 0 0 0.25 0.25 {}
+T {7.7 kohm: 60 uA stack, 0.1 mA budget} 1820 2240 0 0 0.25 0.25 {}
+T {8.3 kohm: 0.52 of vcc above two VBE, so Q1 avalanches little} 260 2500 0 0 0.25 0.25 {}
 T {diode drop tracking VBE2} 780 2500 0 0 0.25 0.25 {}
 T {second drop, Nx=1 like QD1} 1300 2500 0 0 0.25 0.25 {}
 T {cascode base decap 10.8 pF: K above 1 to 20 GHz} 1820 2500 0 0 0.25 0.25 {}
@@ -169,13 +169,13 @@ C {lab_pin.sym} 200 2310 0 0 {name=l100 lab=refchain4}
 C {sg13g2_pr/rppd.sym} 720 2280 0 0 {name=RREF_4 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 720 2250 0 0 {name=l101 lab=refchain4}
 C {lab_pin.sym} 720 2310 0 0 {name=l102 lab=refchain5}
-C {sg13g2_pr/rppd.sym} 1240 2280 0 0 {name=RHALF model=rppd w=20e-6 l=0.7e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1240 2280 0 0 {name=RHALF model=rppd w=60e-6 l=0.5e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l103 lab=refchain5}
 C {lab_pin.sym} 1240 2310 0 0 {name=l104 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1760 2280 0 0 {name=RTOP model=rppd w=1e-6 l=26.3e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1760 2280 0 0 {name=RTOP model=rppd w=1e-6 l=29.3e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1760 2250 0 0 {name=l105 lab=vcc}
 C {lab_pin.sym} 1760 2310 0 0 {name=l106 lab=cbase}
-C {sg13g2_pr/rppd.sym} 200 2540 0 0 {name=RBOT model=rppd w=1e-6 l=34.8e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 2540 0 0 {name=RBOT model=rppd w=1e-6 l=31.8e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 2510 0 0 {name=l107 lab=cbase}
 C {lab_pin.sym} 200 2570 0 0 {name=l108 lab=stack1}
 C {sg13g2_pr/npn13G2.sym} 720 2540 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}

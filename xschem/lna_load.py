@@ -7,8 +7,8 @@ LC = "2.2n"
 
 sheet = Schematic("lna_load", PORTS, "xschem/lna_load.py")
 
-sheet.device("sg13g2_pr/rppd.sym", "RFEED", {"P": "vcc", "M": "feed"}, note="120 ohm: drops 0.3 V so neither Q1 nor Q2 takes the supply excess",
-             model="rppd", w="20e-6", l="9.1e-6", b=0, m=1, body="gnd", spiceprefix="X")
+sheet.device("sg13g2_pr/rppd.sym", "RFEED", {"P": "vcc", "M": "feed"}, note="150 ohm: drops 0.38 V so Q2 does not take the supply excess",
+             model="rppd", w="20e-6", l="11.3e-6", b=0, m=1, body="gnd", spiceprefix="X")
 sheet.device("sg13g2_pr/cap_cmim.sym", "CFEED", {"c0": "feed", "c1": "gnd"}, note="10 pF: Lc's cold end at RF ground",
              model="cap_cmim", w="58e-6", l="58e-6", m=2, spiceprefix="X")
 sheet.device("ind.sym", "LC", {"p": "feed", "m": "in"}, note="Lc: tank with Q2 and the match at 5.9 GHz",

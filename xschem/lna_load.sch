@@ -9,14 +9,14 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=vcc}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=in}
 C {opin.sym} -200 80 0 0 {name=p3 lab=out}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=gnd}
-T {120 ohm: drops 0.3 V so neither Q1 nor Q2 takes the supply excess} 260 160 0 0 0.25 0.25 {}
+T {150 ohm: drops 0.38 V so Q2 does not take the supply excess} 260 160 0 0 0.25 0.25 {}
 T {10 pF: Lc's cold end at RF ground} 780 160 0 0 0.25 0.25 {}
 T {Lc: tank with Q2 and the match at 5.9 GHz} 1300 160 0 0 0.25 0.25 {}
 T {rsil de-Q: S21 near 15.5 dB extracted, K above 1} 1820 160 0 0 0.25 0.25 {}
 T {series match to 50 ohm} 260 420 0 0 0.25 0.25 {}
 T {1.5 kohm: output loss below the band, mu above 1} 780 420 0 0 0.25 0.25 {}
 T {CM bottom plate estimate 1.4f} 1300 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RFEED model=rppd w=20e-6 l=9.1e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RFEED model=rppd w=20e-6 l=11.3e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 200 230 0 0 {name=l2 lab=feed}
 C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=CFEED model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
