@@ -87,10 +87,8 @@ def main():
     corners = config["corner"]
     specs = config["spec"]
     values = {}
-    netlists = set()
     for record in records:
         values[(record["row"], record["where"])] = float(record["value"])
-        netlists.add(record["netlist"])
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
 
     # Rows that signoff did not pass, in its own words
@@ -102,7 +100,13 @@ def main():
         if (spec["name"], corner["name"]) not in values
     ]
 
-    source = "the schematic netlists" if netlists == {"schematic"} else ", ".join(sorted(netlists))
+    # Drawn cells are simulated extracted, the rest from their schematics
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    if drawn:
+        source = (f"{', '.join(drawn)} simulated from the extracted layout (capacitance only) "
+                  "and every other block from its schematic")
+    else:
+        source = "the schematic netlists"
     block = [
         START,
         "",

@@ -21,8 +21,9 @@ low supply, where slow, cold MOS is slowest and fast, hot MOS leaks most.
 We run each block's shortest testbench once at every crossing. The
 configuration is crossings/crossings.toml, which lives outside signoff/ so
 that CI does not run it. Its rows are the project's own copies of the locked
-rows, with the same figures and bounds. The core is not drawn yet, so every
-figure comes from the schematic netlists.
+rows, with the same figures and bounds. The drawn core is simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics, as in the sign-off.
 
 Benches
 -------
@@ -63,7 +64,7 @@ so that the table is complete. The two passives crossings are taken at 2.5 V,
 .. crossings table start
 
 Made by ``make crossings`` (``signoff run crossings/crossings.toml -j 2``, signoff 1.6c),
-which ended with SIGNOFF PASS. Every figure comes from the schematic netlists.
+which ended with SIGNOFF PASS. Every figure comes from lna_core simulated from the extracted layout (capacitance only) and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +144,12 @@ which ended with SIGNOFF PASS. Every figure comes from the schematic netlists.
      - ``core_ratio``
      - ≥ 4.85, ≤ 5.15
      - \ 
-     - 4.955
-     - 4.977
-     - 4.96
-     - 4.898
-     - 4.922
+     - 4.964
      - 4.986
+     - 4.968
+     - 4.901
+     - 4.932
+     - 4.994
      - met
    * - ``dac_range_low``
      - ``dac``
@@ -275,34 +276,34 @@ which ended with SIGNOFF PASS. Every figure comes from the schematic netlists.
      - ``sp``
      - ≥ 12
      - dB
-     - 15.7
-     - 15.21
-     - 15.77
-     - 14.81
-     - 14.09
-     - 17.04
+     - 15.67
+     - 14.84
+     - 15.74
+     - 14.33
+     - 13.92
+     - 16.75
      - met
    * - ``s11_band``
      - ``sp``
      - ≤ -8
      - dB
-     - -19.04
-     - -13.75
-     - -18.95
-     - -23.83
-     - -24.41
-     - -13.19
+     - -19.66
+     - -13.05
+     - -20.11
+     - -13.91
+     - -16.21
+     - -15.14
      - met
    * - ``rollett_k``
      - ``sp``
      - ≥ 1
      - \ 
-     - 42.5
-     - 55.16
-     - 43.4
-     - 32.56
-     - 47.51
-     - 48.29
+     - 26.18
+     - 32.24
+     - 26.62
+     - 20.06
+     - 29.78
+     - 28.21
      - met
    * - ``stability_mu``
      - ``sp``
@@ -319,12 +320,12 @@ which ended with SIGNOFF PASS. Every figure comes from the schematic netlists.
      - ``op``
      - ≤ 1.5
      - V
-     - 1.049
-     - 1.085
-     - 1.225
-     - 1.212
-     - 1.129
-     - 1.118
+     - 1.014
+     - 1.036
+     - 1.177
+     - 1.151
+     - 1.084
+     - 1.072
      - met
 
 Every row was met at every crossing.
@@ -343,7 +344,6 @@ not:
 - The noise testbench, so NF at 5.9 GHz is not known at the crossings.
 - The drift testbench and the mismatch runs, including latch_offset, which
   takes 20 samples.
-- The extracted core, because lna_core is not drawn yet.
 
 The locked vce_op row sweeps 2.4 and 2.7 V at each corner. Here the crossing
 sets the supply, so the two passives crossings see 2.5 V only.

@@ -136,8 +136,11 @@ def evaluate(rows, chosen_nx):
             "chosen_ropt": chosen["params"].ropt}
 
 
-def input_device_nx(netlist, prefix="xq1_"):
-    """Total Nx of the input device Q1: the npn13G2 instances of lna_core named XQ1_*."""
+def input_device_nx(netlist, emitter="emit"):
+    """Total Nx of the input device Q1: the npn13G2 instances of lna_core whose emitter is its emit port.
+
+    The terminals, not the names, identify Q1, because the extracted core renames its slices.
+    """
     total = 0
     inside = False
     for line in Path(netlist).read_text().lower().splitlines():
@@ -148,13 +151,13 @@ def input_device_nx(netlist, prefix="xq1_"):
             inside = len(words) > 1 and words[1] == "lna_core"
         elif words[0] == ".ends":
             inside = False
-        elif inside and words[0].startswith(prefix) and "npn13g2" in words:
+        elif inside and words[0].startswith("x") and "npn13g2" in words and len(words) > 3 and words[3] == emitter:
             nx = [word for word in words if word.startswith("nx=")]
             if len(nx) != 1:
                 raise ValueError(f"{words[0]} gives no single Nx")
             total += int(float(nx[0][3:]))
     if total == 0:
-        raise ValueError(f"no Q1 instances (XQ1_*) in lna_core of {netlist}")
+        raise ValueError(f"no Q1 instances (npn13G2 with its emitter on {emitter}) in lna_core of {netlist}")
     return total
 
 

@@ -58,15 +58,19 @@ def test_input_device_is_read_from_lna_core_alone():
     assert input_device_nx(CASES / "lna_core_q1.spice") == 13
 
 
+def test_input_device_is_found_by_its_emitter_in_the_extracted_core():
+    assert input_device_nx(CASES / "lna_core_extracted_q1.spice") == 10
+
+
 def test_missing_input_device_fails(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(".subckt lna_core a b\nXQ2 a b 0 0 npn13G2 Nx=4\n.ends\n")
+    netlist.write_text(".subckt lna_core a b\nXQ2 a b casc 0 npn13G2 Nx=4\n.ends\n")
     with pytest.raises(ValueError, match="no Q1"):
         input_device_nx(netlist)
 
 
 def test_garbled_nx_fails(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(".subckt lna_core a b\nXQ1_0 a b 0 0 npn13G2 Nx=five\n.ends\n")
+    netlist.write_text(".subckt lna_core a b\nXQ1_0 a b emit 0 npn13G2 Nx=five\n.ends\n")
     with pytest.raises(ValueError):
         input_device_nx(netlist)

@@ -3,64 +3,85 @@
 finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GHz), hard IP on IHP SG13G2. An emitter-degenerated npn13G2 cascode with a deliberately undersized input device drives a Q-10 tank matched to 50 ohm. A replica mirror sets the 2.5 mA core current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim that current against a bench reference.
 
 ```
- vcc ──────────┬──────────────────────────────┬──────────────────────
-               │ cascode-base stack + decap   Lc ∥ rsil ── cmim ── rf_out
- rf_in ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5) ─ Q2 ─────┘
-                   │  └ R_E ∥ C_E (101 pF) ── Le ── gnd
+ vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ── rf_out
+      │ cascode-base │              └ 10 pF
+      │ stack + decap└─────────────── Q2
+ rf_in ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
+                   │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF, bottom plates on gnd) ─ gnd
                  R_iso (5 k)
                    │ bias line, decoupled
- iref ─ trim_dac ─ ibias ─┴─ replica (8 x Nx=1) ─ R_Erep ─ gnd     sense ─┐
-          │  ▲ code[5:0]                                       strongarm_latch ─ comp ─ trim_sar
-          └─ ref ─ R_ref ─ gnd                                        ref ─┘      (SystemVerilog)
+ iref ─ trim_dac ─ ibias ─┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ gnd
+          │  ▲ code[5:0]                                    │
+          └─ ref ─ R_ref ─ gnd ─────────── strongarm_latch ─┘─ comp ─ trim_sar (SystemVerilog)
 ```
 
-The DAC mirrors the bench reference current through degenerated sinks, so the trimmed current rests on rppd ratios and holds when supply or temperature moves after the trim. The design is explained in doc/design_review.rst and doc/design_notes.rst.
+The DAC mirrors the bench reference current through degenerated sinks, so the trimmed current rests on rppd ratios and holds when supply or temperature moves after the trim. The emitter inductor Le sits between Q1's emitters (emit) and the top of R_E ∥ C_E (degen), so C_E's bottom plates are on ground and their substrate capacitance is harmless. The replica carries RRET between its emitters and the sense tap, which gives it five times the core's DC emitter return. The design is explained in doc/design_review.rst and doc/design_notes.rst, and the crossings of the ranges in doc/crossings.rst.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/finebias_lna.toml` at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). NF is a .noise estimate.
+Every figure below comes from `signoff run signoff/finebias_lna.toml` at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac and strongarm_latch from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". NF is a .noise estimate.
 
-| Row (limit) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| S21 in band, least (12 dB or more) | 16.05 | 15.95 | 14.90 | 16.35 | 15.77 |
-| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | 1.68 | 1.47 | 2.39 | 1.19 | 1.95 |
-| S11 in band, greatest (-8 dB or less) | -23.3 | -20.8 | -20.0 | -12.4 | -14.6 |
-| Rollett K from 0.1 to 20 GHz, least (above 1) | 51.2 | 45.9 | 34.5 | 80.7 | 61.2 |
-| mu from 0.1 to 20 GHz, least (1 or more) | 1.068 | 1.062 | 1.061 | 1.076 | 1.075 |
-| VCE at the operating point, codes 0, 32, 63 and trimmed, 2.4 and 2.7 V (1.5 V or less) | 1.30 | 1.31 | 1.34 | 1.32 | 1.33 |
-| VCE through power-up, trim and tone (1.5 V or less) | 1.27 | 1.26 | 1.28 | 1.32 | 1.32 |
-| core current after trim (within 5%) | -0.37% | -1.04% | -1.67% | -0.47% | +0.06% |
-| core current before trim, mid-scale (printed) | -0.37% | -1.04% | -2.83% | +1.96% | +1.25% |
-| core current held after trim, supply and temperature moved (within 5%, own row) | -2.44% | -2.83% | -1.67% | -2.29% | -1.10% |
-| enable to final code (2 us or less) | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
-| tone gain in transient after power-up and trim (12 dB or more) | 15.98 | 15.83 | 14.83 | 16.37 | 15.71 |
+| Row (limit) | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| S21 in band, least (12 dB or more) | extracted core | 15.49 | 15.67 | 14.24 | 16.02 | 14.91 |
+| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | extracted core | 1.59 | 1.36 | 2.36 | 1.07 | 1.87 |
+| S11 in band, greatest (-8 dB or less) | extracted core | -16.8 | -19.7 | -13.7 | -15.2 | -13.0 |
+| Rollett K from 0.1 to 20 GHz, least (above 1) | extracted core | 28.4 | 26.2 | 19.6 | 44.3 | 32.8 |
+| mu from 0.1 to 20 GHz, least (1 or more) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
+| VCE at the operating point, codes 0, 32, 63 and trimmed, worst of 2.4 and 2.7 V (1.5 V or less) | extracted core | 1.19 | 1.18 | 1.15 | 1.21 | 1.20 |
+| VCE through power-up, trim and the -40 and -20 dBm tones (1.5 V or less) | extracted core | 1.23 | 1.12 | 1.13 | 1.38 | 1.37 |
+| the same at 2.7 V (own row) | extracted core | | 1.26 | 1.27 | | |
+| core current after trim (within 5%) | extracted core | -0.84% | -0.43% | -0.96% | +0.15% | +0.45% |
+| core current before trim, mid-scale (printed) | extracted core | +0.37% | -0.43% | -2.13% | +2.60% | +1.66% |
+| core current held after trim, supply and temperature moved (within 5%, own row) | extracted core | -1.64% | -2.13% | +1.33% | -1.42% | +1.37% |
+| final code of the latch and SAR / code of the RF benches' search | extracted core | 31 / 31 | 32 / 32 | 33 / 33 | 30 / 30 | 31 / 31 |
+| enable to final code (2 us or less) | extracted core | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
+| tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.38 | 15.61 | 14.17 | 16.05 | 14.91 |
 
-With mismatch of the bias path (20 fixed seeds), the core current after trim lies between -3.37% and +0.93% at tt and between -3.45% and +1.38% at fast_hot; before trim its sigma is 0.99% at tt. Total power after trim is 8.50 mW at tt and 2.5 V (limit 15 mW). The Nx sweep puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The SAR's self-checking bench ran 5064 checks with no failure, and no output is unknown after reset. The start-up bench limits its time step to 0.5 ns; a rerun of it at tt with a 20 ps limit, outside CI, read the same code, core current and power and a tone gain of 15.98 dB against 15.98 dB. The model, the SAR's OpenROAD flow and the layout are not built yet, so their rows stand in signoff/pending.
+With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW).
 
-The Nx sweep behind the input device (`make nx-plot`, schematic, tt):
+Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
+
+The Nx sweep (same run, a bare npn13G2 at the core's current density, tt) puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The sweep finds Q1's total Nx in the core's netlist by its emitter, because the extraction renames the slices.
 
 ![Nx sweep](doc/nx_sweep.png)
 
+### Which code each row is judged at
+
+The RF, operating-point and drift benches run their own trim search on the operating point first (an ideal comparison of V(sense) with V(ref) for each trial code) and are judged at that code. The start-up bench runs the real loop (latch, SAR in d_cosim and DAC) and is judged at the code the loop finds. The start-up bench reruns the RF benches' search on its own circuit and prints both codes (fixture_code and final_code). They agree at every corner. In the mismatch samples they agree in 12 of 20 at tt and 10 of 20 at fast_hot and differ by one code elsewhere, over codes 29 to 32.
+
+### Emitter route inductance
+
+Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated from the layout as flat straps (layout/README.md gives each segment and the formula). The top level names it as two elements in every extracted run, lroute_emit (0.031 nH, Q1's emitters to the emit pin) and lroute_degen (0.072 nH, the degen pin through C_E to ground), and the lumped Le is the rest of the emitter loop (0.12 nH).
+
+## The drawn core
+
+lna_core is drawn by one Magic Tcl script (layout/lna_core.tcl) over the kit's KLayout PCells, taking every device size from the schematic's netlist. It is 333 by 444 um (0.148 mm²), about half of it C_E. Q1's and the replica's slices share one interdigitated array, and the R_E, R_Erep and R_ref units one row with end dummies. `signoff run signoff/lna_core.toml` passes DRC (the kit's deck), LVS and extraction, holds the core-to-replica ratio of the core alone at five corners, and catches both planted faults (a missing emitter strap in the script and R_comp typed with R_iso's length), with a last line of SIGNOFF PASS.
+
+![lna_core layout](doc/lna_core_layout.png)
+
 ## Running it
 
-The project needs the tools of this machine kind (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys), the SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make setup` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and checks for the rest.
+The project needs the tools of this machine kind (ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys), the SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make setup` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) and checks for the rest. `make` alone lists the targets, and `make bench BENCH=sp CORNER=slow_hot` runs one bench at one corner.
 
 The main job, the whole LNA at the typical corner with every bench printing its figures:
 
     make setup typical
 
-The tests, pytest and then the whole sign-off (this is what CI runs):
+The tests, pytest and then the whole sign-off of both configurations (this is what CI runs):
 
     make setup test
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every part is built the run ends in `SIGNOFF OPEN`, and the rows and parts still open are listed in signoff/pending, which CI prints (`make pending`).
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/lna_core.toml ends in SIGNOFF PASS. signoff/finebias_lna.toml ends in `SIGNOFF OPEN` until the Python model, the SAR's OpenROAD flow, the last two planted faults and the datasheet are built, and those rows and parts are listed in signoff/pending, which CI prints (`make pending`). The crossings of the ranges run outside CI with `make crossings`.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics of lna_core, lna_load, trim_dac and strongarm_latch, each typed out by the Python script beside it |
 | spice/ | top level finebias_lna and the Q-10 inductor model |
+| layout/ | the core's Magic script, its PCell export and plot scripts |
 | rtl/ | trim_sar and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the RTL bench script and the shared fixture |
-| finebias/ | noise-parameter extractor, Nx sweep and plot |
-| tests/ | pytest, with inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| finebias/ | noise-parameter extractor, Nx sweep and plot, and the kit-rule script |
+| crossings/ | the crossings configuration and its table script |
+| tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
