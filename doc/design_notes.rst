@@ -121,6 +121,40 @@ R_E was bypassed and the op bench at tt read VCE1 of 0.12 V at the trimmed
 code. Fix: Le now runs from ``emit`` to ``degen`` through the two named route
 inductors, and the op bench prints VCE1 and VCE2 apart at every code.
 
+Input match detuned by the extracted core
+-----------------------------------------
+
+Cause: the extracted core put about 60 fF on Q1's base (base to emit and base
+to gnd, against the 15 fF estimate of the schematic), which detuned the input
+match. With the schematic's Lb of 2.5 nH the sp bench read S21 of 13.33 dB and
+S11 of -11.0 dB at slow_hot. Deleting those two capacitors in a copy of the
+run brought 14.07 dB and -15.4 dB, which located the loss. Fix: Lb 2.0 nH and
+the lumped Le 0.12 nH (a sweep of both on copies of the sp deck at slow_hot,
+fast_cold and tt), and the rsil de-Q from 100 to 115 um, for 0.3 to 0.5 dB more
+gain with K still above 19. The sp bench then reads S21 of 14.24 dB and S11
+of -13.7 dB at slow_hot.
+
+Probes lost in the extraction
+-----------------------------
+
+Cause: the extracted netlist keeps a device's schematic name only where it is
+alone on its nets, so the eight Q1 slices and the eight replica slices came
+out as X44 to X59. The start-up and drift benches, which summed the Q1
+slices' collector currents, and the Nx sweep, which found Q1 by its instance
+names, gave no value. Fix: the benches take the core current from Q2's
+emitter, which carries all of Q1's collector current, and compare the drops
+across R_iso and R_comp in place of the base currents, and the Nx sweep finds
+Q1 by its emitter on the emit port.
+
+Layout rules in the core's own configuration
+--------------------------------------------
+
+Cause: in signoff/lna_core.toml (kind analog) a command bench must name a cell
+and read $SIGNOFF_NETLIST, which a script that reads the GDS has no use for,
+so signoff refused the kit-rule figures there. Fix: the kit_rules bench sits in
+signoff/finebias_lna.toml with no corner, like the logic bench, and reads the
+GDS that `make layout` builds.
+
 Q1 avalanche at 2.7 V
 ---------------------
 
