@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/finebias_lna.toml` at the fiv
 | enable to final code (2 us or less) | extracted core | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
 | tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.38 | 15.61 | 14.17 | 16.05 | 14.91 |
 
-With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW).
+With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. A fixed-code transient of the -20 dBm tone with a 4 ps limit, run once outside CI at fast_cold and code 30, read Q2's peak as 1.383 V against the bench's 1.382 V.
 
 Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
 
