@@ -1,6 +1,7 @@
 # finebias-lna build and sign-off
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/finebias_lna.toml
@@ -17,10 +18,10 @@ TYPICAL_BENCHES := nx_sweep sp noise op startup
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot crossings pending clean
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners two-tone datasheet-tables pending clean
 
 help: ## list the targets
-	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-12s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
+	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-14s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
 
 all: netlists rtl ## netlist every schematic and compile the SAR for d_cosim
 
@@ -32,9 +33,10 @@ setup: ## install the Python packages and check for the tools and the kit
 	@missing=""; for tool in make patch; do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest klayout
-	@for tool in ngspice xschem iverilog vvp yosys $(SIGNOFF); do \
+	@for tool in ngspice xschem iverilog vvp yosys openroad magic $(SIGNOFF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
+	@test -d $(FLOW_HOME)/platforms/ihp-sg13g2 || { echo "missing OpenROAD flow: $(FLOW_HOME)" >&2; exit 1; }
 
 # Schematics are typed out by their block scripts
 schematics: $(SCHEMATICS) ## type out the leaf schematics from their scripts
@@ -96,12 +98,56 @@ build/gds/lna_core.gds: build/xschem/lna_core.spice layout/lna_core.tcl layout/p
 layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS
 	$(PYTHON) layout/plot.py $< doc/lna_core_layout.png
 
+# Datasheet plots from the extracted core: sp and noise sweeps at three corners, the start-up waves at tt.
+# The start-up deck is benches/startup.sp with a wrdata line put in before its .endc.
+plots: all layout ## doc/datasheet_*.png from the sp, noise and start-up runs on transistors
+	@mkdir -p build/records
+	awk '/^\.endc/ { print "set wr_singlescale"; print "set wr_vecnames"; \
+	  print "wrdata startup_wave.txt core code v(enable) v(done) v(vdd_logic)" } { print }' \
+	  benches/startup.sp > build/records/startup_plot.sp
+	@grep -q '^wrdata startup_wave.txt' build/records/startup_plot.sp || \
+	  { echo "no .endc in benches/startup.sp for the wrdata line" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) sp --corner tt,slow_hot,fast_cold --out build/records/sp -j 3
+	$(SIGNOFF) sim records/plots.toml noise_sweep --corner tt,slow_hot,fast_cold --out build/records/noise_sweep -j 3
+	$(SIGNOFF) sim records/plots.toml startup_plot --corner tt --samples 0 --out build/records/startup_plot
+	$(PYTHON) -m finebias.datasheet_plots --corners tt,slow_hot,fast_cold \
+	  --sp-runs build/records/sp/spec/sp --noise-runs build/records/noise_sweep/spec/noise_sweep \
+	  --startup-run build/records/startup_plot/spec/startup_plot/tt --startup-corner tt \
+	  --sparams-png doc/datasheet_sparams.png --nf-png doc/datasheet_nf.png --startup-png doc/datasheet_startup.png
+
 # Crossings of the ranges, run outside CI. The table is written even when a row misses,
 # so that the miss is recorded, and the target then fails with signoff's status.
 crossings: all layout ## each block's shortest bench at the crossings of the ranges, outside CI
 	$(SIGNOFF) run crossings/crossings.toml -j 2; status=$$?; \
 	$(PYTHON) crossings/table.py || status=1; \
 	exit $$status
+
+# Trim SAR on the stock OpenROAD flow, run from an empty build/flow
+flow: ## trim_sar through the stock OpenROAD flow, then its slack and route violations
+	bash flow/run_flow.sh
+
+# Records too long for CI. Each table is written even when a run fails, so that the failure is
+# recorded, and the target then fails.
+RECORDS := records/records.toml
+
+model-sweep: all layout ## the model's NF, gain and IIP3 over supply and temperature at tt, into doc/records
+	$(SIGNOFF) sim $(RECORDS) model_sweep --corner tt --at vdd=2.4,2.55,2.7 --at temp=-40,27,105 \
+	  -j 2 --out build/records/model_sweep; \
+	$(PYTHON) -m finebias.records sweep build/records/model_sweep doc/records/model_sweep.csv \
+	  --plot doc/model_sweep.png
+
+model-corners: all layout ## the whole model at the five corners, with the trim distribution, into doc/records
+	$(SIGNOFF) sim $(CONFIG) model -j 3 --out build/records/model_corners; \
+	$(PYTHON) -m finebias.records corners build/records/model_corners doc/records/model_corners.csv \
+	  --plot doc/trim_distribution.png
+
+two-tone: all layout ## one two-tone transient of the whole LNA at tt, into doc/records
+	$(SIGNOFF) sim $(RECORDS) two_tone --corner tt --out build/records/two_tone; \
+	$(PYTHON) -m finebias.records two_tone build/records/two_tone doc/records/two_tone.csv
+
+# Tables of the datasheet, from the last whole sign-off run and the records
+datasheet-tables: ## doc/datasheet_*.inc from build/signoff/finebias_lna and doc/records
+	$(PYTHON) -m finebias.datasheet_tables build/signoff/finebias_lna
 
 pending: ## print the rows and parts still open (signoff/pending)
 	@grep -vE '^\s*(#|$$)' signoff/pending

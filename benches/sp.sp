@@ -14,8 +14,11 @@ let s11_max_db = vecmax(s11)
 echo "s21_min_db = $&s21_min_db"
 echo "s11_max_db = $&s11_max_db"
 
-* Stability from 0.1 to 20 GHz, 60 points a decade
+* Stability from 0.1 to 20 GHz, 60 points a decade; the sweep is kept for the datasheet's plots
 sp dec 60 1e8 2e10
+set wr_singlescale
+set wr_vecnames
+wrdata sp_sweep.txt s_1_1 s_2_1 s_1_2 s_2_2
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let rollett = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta)^2) / (2 * abs(s_1_2 * s_2_1))
 let mu = (1 - abs(s_1_1)^2) / (abs(s_2_2 - delta * conj(s_1_1)) + abs(s_1_2 * s_2_1))

@@ -211,3 +211,74 @@ to 1.16 V. About 185 ohm would meet 1.10 V, but Q2 would then sit near 0.6 V at 
 while a signal is present, and a -20 dBm tone held at code 0 peaks at 1.43 V
 at fast_cold and 2.7 V, against 1.38 V at the trimmed code 30 (a fixed-code
 transient built on the sp bench's deck, extracted core, run once outside CI). The vce_op row (1.5 V at every code) holds with 1.21 V at worst.
+
+Emitter port of the model at the wrong bias
+-------------------------------------------
+
+Cause: the model's first three-port of the core put an S-parameter port
+across emit and degen. ngspice keeps a port's z0 in series with its source at
+DC as well, so 50 ohm sat in the emitter return, the core ran at 0.83 mA in
+place of 2.48 mA, and the model's S21 at tt read 13.4 dB against 15.5 dB on the
+whole circuit. Fix: the port is coupled through 1 F, and the emitter current
+returns through 1 mH with Le's loss resistance. That branch lies across port 3
+alone, so the bench takes its admittance out of Y33. The model's S21 and the
+core's noise parameters then agree with a direct run and with the extractor
+to four digits.
+
+Tone amplitudes from a window that ends on its first sample
+-----------------------------------------------------------
+
+Cause: the direct DFT first weighted its samples with the plain gradient of
+time, which counts both ends of the window in full. A window that closes on
+its first sample then leaked about 5 uV into every bin, three times the IM3 of
+the test's known cubic. Fix: trapezoid weights, with the end samples at half
+weight. The cubic's intercept now comes back within 0.1%.
+
+IIP3 below the stretch row at fast_cold
+---------------------------------------
+
+Cause: the model puts IIP3 at -12.07 dBm at tt and -13.83 dBm at fast_cold,
+where gm is highest and the input match's voltage gain largest, against the
+stretch row's -12 dBm. Three attempts with the model's what-if option
+(``--set le=...``, the RF part only, tt and fast_cold) raised the external Le:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Le
+     - IIP3 at fast_cold
+     - IIP3 at tt
+     - S21 at tt
+     - S11 at fast_cold
+     - NF at tt
+   * - 0.12 nH (as built)
+     - -13.83 dBm
+     - -12.07 dBm
+     - 15.50 dB
+     - -15.8 dB
+     - 1.59 dB
+   * - 0.20 nH
+     - -12.31 dBm
+     - -10.86 dBm
+     - 14.50 dB
+     - -13.0 dB
+     - 1.63 dB
+   * - 0.30 nH
+     - -10.45 dBm
+     - -9.41 dBm
+     - 13.37 dB
+     - -10.0 dB
+     - 1.69 dB
+   * - 0.40 nH
+     - -8.64 dBm
+     - -8.00 dBm
+     - 12.35 dB
+     - -8.1 dB
+     - 1.76 dB
+
+The row is met at about 0.25 nH, but each step costs about 1 dB of S21, which
+leaves slow_hot near the 12 dB limit, and Le's Q-10 loss grows with it. RRET
+in the drawn core matches 0.445 ohm of Le loss, and 0.93 ohm at 0.25 nH would
+move the trimmed current by about -0.5%, which the mismatch-mean row (0.5%)
+cannot absorb without redrawing the core. Fix: none. Le stays at 0.12 nH, and
+the stretch row is printed as missed, with these records beside it.

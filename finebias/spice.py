@@ -29,6 +29,22 @@ def corner_header(process="tt", res="typ", temp=27.0):
     return "\n".join(lines) + "\n"
 
 
+def fatal_lines(log):
+    """Lines of an ngspice log that void the run.
+
+    A singular matrix at the start of an operating point is mended by gmin stepping, so only
+    singular-matrix warnings that outnumber the completed steppings count.
+    """
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|timestep too small|no convergence|aborted|stepping failed", line, re.I)
+             and "osdi" not in line.lower()]
+    singular = len(re.findall(r"singular matrix", log, re.I))
+    mended = len(re.findall(r"(gmin|source) stepping completed", log, re.I))
+    if singular > mended:
+        fatal.append(f"{singular} singular-matrix warnings, {mended} completed steppings")
+    return fatal
+
+
 def run(deck, folder, name, timeout=600):
     """Writes deck to folder/name.sp, runs ngspice in batch mode and returns the figures it printed."""
     folder = Path(folder)
@@ -47,9 +63,7 @@ def run(deck, folder, name, timeout=600):
         raise SimulationError(f"{path} did not finish in {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|singular matrix|timestep too small|no convergence", line, re.I)
-             and "osdi" not in line.lower()]
+    fatal = fatal_lines(log)
     if result.returncode != 0 or fatal:
         raise SimulationError(f"{path} failed: " + ("; ".join(fatal[:3]) or f"exit {result.returncode}"))
     figures = {}

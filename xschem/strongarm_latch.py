@@ -49,7 +49,7 @@ def nor2(name, output, outer, inner, wn, wp, note=""):
     mos("p", f"MP{name}b", output, inner, f"{name}_stack", wp, 0.13, note=note)
 
 
-# input filters
+sch.group("Input filters")
 for side in ("inp", "inn"):
     sch.device("sg13g2_pr/rppd.sym", f"R{side}", {"P": side, "M": f"{side}_f"},
                note="filter 1 kohm", model="rppd", w="1u", l="3.62u", b=0, m=1, body="gnd", spiceprefix="X")
@@ -57,9 +57,9 @@ for side in ("inp", "inn"):
                note="filter 5 pF, kickback to common mode", model="cap_cmim", w="57.7u", l="57.7u", m=1,
                spiceprefix="X")
 
-# clock
 # The tail turns on three gate delays after the reset devices let go, and off together
 # with them, so the reset devices never fight the pair while the decision starts.
+sch.group("Clock and tail gate")
 inverter("clk", "clkb", "clk", 2, 4, note="drives reset gates")
 inverter("clkd", "clkd", "clkb", 0.5, 1, note="tail delay")
 mos("n", "MNtailba", "tailb", "clk", "tail_stack", 1, 0.13, note="tail gate NAND")
@@ -67,7 +67,8 @@ mos("n", "MNtailbb", "tail_stack", "clkd", "gnd", 1, 0.13, note="tail gate NAND"
 mos("p", "MPtailba", "tailb", "clk", "vdd_logic", 1, 0.13, note="tail gate NAND")
 mos("p", "MPtailbb", "tailb", "clkd", "vdd_logic", 1, 0.13, note="tail gate NAND")
 
-# preamp: PMOS pair integrating onto fp and fn, which reset low
+# The pair integrates onto fp and fn, which reset low
+sch.group("PMOS pair")
 mos("p", "MPtail", "tail", "tailb", "vdd_logic", TAIL_W, 0.5, note="limits pair current, keeps gm/I high")
 for unit in range(PAIR_UNITS):
     for side, drain in (("inp", "fp"), ("inn", "fn")):
@@ -79,17 +80,20 @@ for node in ("fp", "fn"):
 # The StrongARM latch is driven by fp and fn rather than by the inputs. At 0.2 V input
 # common mode the pair alone leaves no headroom for the latch, and the latch mismatch
 # then reached the input almost unattenuated.
+sch.group("StrongARM latch")
 mos("n", "MNfp", "yn", "fp", "gnd", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
 mos("n", "MNfn", "yp", "fn", "gnd", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
 mos("n", "MNlatp", "op", "on", "yp", LATCH_W, LATCH_L, note="latch nmos")
 mos("n", "MNlatn", "on", "op", "yn", LATCH_W, LATCH_L, note="latch nmos")
 mos("p", "MPlatp", "op", "on", "vdd_logic", LATCH_W, LATCH_L, note="latch pmos")
 mos("p", "MPlatn", "on", "op", "vdd_logic", LATCH_W, LATCH_L, note="latch pmos")
+sch.row()
 for node in ("op", "on", "yp", "yn"):
     mos("p", f"MPpre{node}", node, "clk", "vdd_logic", 0.5, 0.13, note="precharge high, weak against crowbar")
 
 # One inverter per side gives dp and dn, low in reset, with a load that does not depend
 # on the held state. A NOR input on the latch nodes showed about 1 mV of hysteresis.
+sch.group("Latch buffers")
 inverter("dp", "dp", "op", 0.5, 1, note="state-independent load")
 inverter("dn", "dn", "on", 0.5, 1, note="state-independent load")
 
@@ -97,13 +101,14 @@ inverter("dn", "dn", "on", 0.5, 1, note="state-independent load")
 # reset kick cancels. They turn off only once the latch has decided (idle falls), so
 # their own kick lands after the decision. Two half gates with swapped inputs keep
 # the load on dp and dn equal.
+sch.group("Charge dummies")
 nor2("idlep", "idle", "dp", "dn", 1, 2, note="decision pending, drives dummies")
 nor2("idlen", "idle", "dn", "dp", 1, 2, note="decision pending, drives dummies")
 for side in ("inp", "inn"):
     mos("p", f"MPdummy{side}", "idle", f"{side}_f", "idle", DUMMY_W, PAIR_L, ng=8,
         note="cancels pair channel charge")
 
-# hold and drive
+sch.group("SR latch and output")
 nor2("set", "qn", "dp", "q", 0.5, 2, note="NOR SR latch")
 nor2("clr", "q", "dn", "qn", 0.5, 2, note="NOR SR latch")
 inverter("out", "comp", "qn", 1, 2, note="drives 10 fF")

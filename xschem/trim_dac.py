@@ -83,20 +83,21 @@ def degeneration(bit, top):
         rppd(f"RDEG{bit}_{index}", nets[index], nets[index + 1], segment, 1, note)
 
 
-# reference diode
+sch.group("Reference diode")
 mos("sg13_hv_nmos", "MREF", "iref", "iref", "ref", "gnd", DIODE_W, SINK_L, DIODE_FINGERS,
     f"I_ref at the sink density, {DIODE_FINGERS} unit fingers")
 
-# fixed part
+sch.group("Fixed sink")
 mos("sg13_hv_nmos", "MFIXON", "sum", "vcc", "fix_drain", "gnd", SWITCH_W, SWITCH_L, int(FIXED_UNITS),
     "always on, same drop as a steering switch")
 mos("sg13_hv_nmos", "MFIX", "fix_drain", "iref", "fix_source", "gnd", SINK_W, SINK_L, int(FIXED_UNITS),
     f"fixed {FIXED_UNITS:.2f} LSB for 0.65 I_nom")
 rppd("RFIX", "fix_source", "gnd", R_UNIT / FIXED_UNITS * 8, 8, f"R_unit/{FIXED_UNITS:.2f} as 8 in parallel")
 
-# binary sinks, steered to the sum or dumped to vcc
 # Every sink conducts at every code, so a code change does not kick the shared gate line.
+sch.group("Binary sinks and steering switches")
 for bit in range(6):
+    sch.row()
     weight = 2 ** bit
     mos("sg13_hv_nmos", f"MSTEER{bit}", "sum", f"steer{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight,
         f"steering pair, scaled by {weight}")
@@ -106,10 +107,11 @@ for bit in range(6):
         f"{weight} LSB at the diode density")
     degeneration(bit, f"source{bit}")
 
-# level shifters to vcc
 # An hv pull-down sees only 1.08 V of gate drive at the slow corner, so the
 # cross-coupled pmos it has to overcome is kept narrow and long.
+sch.group("Level shifters and switch drivers")
 for bit in range(6):
+    sch.row()
     mos("sg13_hv_pmos", f"MINVP{bit}", f"code_bar{bit}", f"code{bit}", "vdd_logic", "vdd_logic",
         INVERTER_PMOS_W, SWITCH_L, 1, "complement at vdd_logic")
     mos("sg13_hv_nmos", f"MINVN{bit}", f"code_bar{bit}", f"code{bit}", "gnd", "gnd",
@@ -134,7 +136,7 @@ for bit in range(6):
     mos("sg13_hv_nmos", f"MDUMPN{bit}", f"dump{bit}", f"shift{bit}", "gnd", "gnd",
         DRIVER_NMOS_W, SWITCH_L, 1, "make-before-break driver")
 
-# output mirror
+sch.group("Output mirror")
 mos("sg13_hv_pmos", "MSUM", "sum", "sum", "vcc", "vcc", PMOS_W, PMOS_L, PMOS_INPUT,
     "sink sum, Vsg near 1.1 V at 0.4 mA")
 mos("sg13_hv_pmos", "MOUT", "iout", "sum", "vcc", "vcc", PMOS_W, PMOS_L, PMOS_INPUT * PMOS_RATIO,

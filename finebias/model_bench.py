@@ -1,0 +1,518 @@
+"""Model bench: block simulations at the corner, the model built from them, and the transistors' NF beside it."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .noise_params import ExtractionError, extract, noise_factor
+from .spice import SimulationError, finite, run
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP_LEVEL = ROOT / "spice/finebias_lna.spice"
+MISMATCH_SAMPLES = 20
+TONE_SPACING = 50e6
+TONE_DBM = -30.0
+CODES = 2 ** model.CODE_BITS
+
+# Source impedances for the extractor on the core two-port: real and inductive, spread around Zopt
+EXTRACTOR_SOURCES = (50 + 0j, 150 + 0j, 50 + 150j, 100 + 300j)
+
+
+def top_level(path=TOP_LEVEL, overrides=None):
+    """Lb, Le, the emitter routes and the wire loads, read from the top level.
+
+    overrides replaces some of the top level's parameters, for what-if records of the model.
+    """
+    text = Path(path).read_text()
+    parameters = dict(re.findall(r"(\w+)=([-+0-9.eE]+[a-zA-Z]*)", text.split(".subckt finebias_lna", 1)[1]
+                                 .split("\n\n", 1)[0]))
+    unknown = set(overrides or {}) - parameters.keys()
+    if unknown:
+        raise model.ModelError(f"the top level has no parameter {sorted(unknown)}")
+    parameters.update(overrides or {})
+    loads = dict(re.findall(r"^cw_(\w+) \w+ gnd (\S+)$", text, re.M))
+    needed = {"lb", "le", "lroute_emit", "lroute_degen"}
+    if not needed <= parameters.keys() or "rf_in" not in loads:
+        raise model.ModelError(f"top level {path} lacks {sorted(needed - parameters.keys())} or rf_in's wire load")
+    value = {key: spice_number(text) for key, text in parameters.items()}
+    passives = model.Passives(lb=value["lb"], le=value["le"],
+                              emitter_route=value["lroute_emit"] + value["lroute_degen"],
+                              rf_in_load=spice_number(loads["rf_in"]))
+    passives.lines = ".param " + " ".join(f"{key}={parameters[key]}" for key in sorted(needed))
+    passives.instance = " ".join(f"{key}={value}" for key, value in sorted((overrides or {}).items()))
+    return passives, loads
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise model.ModelError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections and a seed of our own."""
+    text = re.sub(r"^(\.lib \S+ (?:mos|res|cap|hbt)_\w+?)(?<!_mismatch)$", r"\1_mismatch", header, flags=re.M)
+    text, count = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
+    if count != 1 or text.count("_mismatch") < 5:
+        raise model.ModelError("the corner header has no seed line or too few model sections for mismatch")
+    return text
+
+
+# Circuit of the blocks, named as in the top level
+
+def blocks(loads, le_emitter=True):
+    lines = ["xcore vcc 0 base_in emit degen col ibias sense ref lna_core",
+             "xload vcc col rf_out 0 lna_load",
+             "xdac vcc vdd_logic 0 code0 code1 code2 code3 code4 code5 iref ref dac_out trim_dac",
+             "vdac dac_out ibias 0",
+             "vcc vcc 0 {vdd}",
+             "vlogic vdd_logic 0 {vdd_logic}",
+             "iref 0 iref 100u",
+             "riref iref 0 10meg"]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(model.CODE_BITS)]
+    if le_emitter:
+        lines += ["lroute_emit emit emit_port {lroute_emit}",
+                  "xle emit_port degen_port ind_q10 l={le}",
+                  "lroute_degen degen_port degen {lroute_degen}"]
+    nodes = {"base_in", "emit", "degen", "col", "rf_out", "ibias", "sense", "ref"}
+    lines += [f"cw_{node} {node} 0 {value}" for node, value in loads.items() if node in nodes]
+    return "\n".join(lines)
+
+
+def parameters(passives):
+    return passives.lines
+
+
+def set_code(variable):
+    """Control lines that drive the code pins with the code in a ngspice variable.
+
+    Vectors made by let belong to the plot of the last analysis, so the code and the logic level
+    are kept in variables (set) across analyses.
+    """
+    lines = []
+    for bit in range(model.CODE_BITS):
+        lines.append(f"let level = $logic_high * (floor(${variable} / {2 ** bit}) - 2 * floor(${variable} / "
+                     f"{2 ** (bit + 1)}))")
+        lines.append(f"alter vcode{bit} dc = level")
+    return "\n".join(lines)
+
+
+LOGIC_HIGH = "\n".join(["op", "let high = v(vdd_logic)", 'set logic_high = "$&high"'])
+
+
+def code_transfer_deck(header, netlist, passives, loads):
+    return f"""model: code transfer of the bias path
+.include {header}
+.include {netlist}
+{parameters(passives)}
+{blocks(loads)}
+xlb rf_in base_in ind_q10 l={{lb}}
+rsource rf_in 0 50
+rload rf_out 0 50
+.save @q.xcore.xq2.qnpn13g2[ie] v(sense) v(ref) i(vdac) v(vdd_logic)
+.control
+set num_threads=1
+{LOGIC_HIGH}
+set code = 0
+repeat {CODES}
+{set_code('code')}
+  op
+  let core = -@q.xcore.xq2.qnpn13g2[ie]
+  let sense = v(sense)
+  let ref = v(ref)
+  let dac = i(vdac)
+  echo "core_$code = $&core"
+  echo "sense_$code = $&sense"
+  echo "ref_$code = $&ref"
+  echo "dac_$code = $&dac"
+  let next = $code + 1
+  set code = "$&next"
+end
+.endc
+.end
+"""
+
+
+def emitter_drop_lines(source, passives):
+    """Sets the emitter-port source to Le's DC drop, which the port would otherwise short."""
+    resistance = model.q10_impedance(0.0, passives.le)[0].real
+    return f"""op
+let drop = i({source}) * {resistance:.6g}
+alter {source} dc = drop
+op"""
+
+
+# ngspice puts z0 in series with a port's source at DC too, so the emitter port is coupled through
+# a large capacitor and the emitter current returns through a large inductor with Le's loss.
+# The inductor's branch lies across port 3 alone and is taken out of Y33 afterwards.
+PORT_BLOCK = 1.0
+PORT_FEED = 1e-3
+
+
+def core_deck(header, netlist, passives, loads, code):
+    return f"""model: three-port of lna_core with lna_load at code {code}
+.include {header}
+.include {netlist}
+{parameters(passives)}
+{blocks(loads, le_emitter=False)}
+vport1 base_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+vport3 port3 degen dc 0 ac 0 portnum 3 z0 50
+cport3 emit port3 {PORT_BLOCK:g}
+lfeed3 emit feed3 {PORT_FEED:g}
+rfeed3 feed3 degen {model.q10_impedance(0.0, passives.le)[0].real:.6g} noisy=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{LOGIC_HIGH}
+set code = {code}
+{set_code('code')}
+sp dec 60 1e8 2e10
+wrdata core_sweep.txt {' '.join(f'Y_{i}_{j}' for i in range(1, 4) for j in range(1, 4))}
+sp lin 16 5.85e9 5.925e9
+wrdata core_band.txt {' '.join(f'Y_{i}_{j}' for i in range(1, 4) for j in range(1, 4))}
+sp lin 1 {model.F_RF:g} {model.F_RF:g} 1
+wrdata core_noise.txt {' '.join(f'Y_{i}_{j}' for i in range(1, 4) for j in range(1, 4))} {' '.join(f'Cy_{i}_{j}' for i in range(1, 4) for j in range(1, 4))}
+echo "core_deck_done = 1"
+.endc
+.end
+"""
+
+
+def extractor_deck(header, netlist, passives, loads, code, sources):
+    """The core two-port with its emitter port shorted, from four source impedances in .noise."""
+    omega = 2 * math.pi * model.F_RF
+    steps = []
+    for index, zs in enumerate(sources):
+        steps.append(f"""alter rs = {zs.real:.6g}
+alter ls = {max(zs.imag / omega, 1e-15):.6g}
+noise v(rf_out) vs lin 1 {model.F_RF:g} {model.F_RF:g}
+let in2 = inoise_spectrum^2
+echo "inoise2_{index} = $&in2"
+""")
+    return f"""model: noise parameters of the core two-port at code {code}
+.include {header}
+.include {netlist}
+{parameters(passives)}
+{blocks(loads, le_emitter=False)}
+vshort emit degen 0
+vs src 0 dc 0 ac 1
+rs src s1 50 noisy=0
+ls s1 base_in 1e-15
+rload rf_out 0 50 noisy=0
+.control
+set num_threads=1
+{LOGIC_HIGH}
+set code = {code}
+{set_code('code')}
+{emitter_drop_lines('vshort', passives)}
+{''.join(steps)}
+.endc
+.end
+"""
+
+
+def two_tone_deck(header, netlist, passives, loads, code):
+    """Two tones from 50 ohm through Lb into the core; a window of whole periods of both."""
+    f1 = model.F_RF
+    f2 = model.F_RF + TONE_SPACING
+    amplitude = math.sqrt(8 * model.Z0 * 10 ** (TONE_DBM / 10) * 1e-3)
+    settle = 10e-9
+    window = 1 / TONE_SPACING
+    return f"""model: two-tone run of the core with its load at code {code}
+.include {header}
+.include {netlist}
+{parameters(passives)}
+{blocks(loads)}
+xlb rf_in base_in ind_q10 l={{lb}}
+cw_rf_in rf_in 0 {passives.rf_in_load:g}
+vtone1 tone1 0 dc 0 sin(0 {amplitude:.6g} {f1:g})
+vtone2 tone2 tone1 dc 0 sin(0 {amplitude:.6g} {f2:g})
+rsource tone2 rf_in 50
+rload rf_out 0 50
+.save v(base_in) v(rf_out) v(vdd_logic)
+.option reltol=1e-5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{LOGIC_HIGH}
+set code = {code}
+{set_code('code')}
+op
+tran 0.5p {settle + window:g} {settle:g} 0.5p
+linearize v(base_in) v(rf_out)
+wrdata two_tone.txt v(base_in) v(rf_out)
+echo "two_tone_done = 1"
+.endc
+.end
+"""
+
+
+def mismatch_deck(header, netlist, passives, loads, code, latch_inputs):
+    """Bias path at two codes around the trim, and one latch decision at each differential input."""
+    latches = []
+    for index, difference in enumerate(latch_inputs):
+        latches.append(f"""xlatch{index} vdd_logic 0 clk inp{index} inn{index} comp{index} strongarm_latch
+vinp{index} inp{index} 0 {0.2 + difference / 2:.9g}
+vinn{index} inn{index} 0 {0.2 - difference / 2:.9g}
+cload{index} comp{index} 0 10f""")
+    saves = " ".join(f"v(xlatch{index}.fp) v(xlatch{index}.fn)" for index in range(len(latch_inputs)))
+    measures = []
+    for index in range(len(latch_inputs)):
+        measures.append(f"""let common{index} = (v(xlatch{index}.fp) + v(xlatch{index}.fn)) / 2
+meas tran when{index} when common{index} = {LATCH_LEVEL} rise=1
+let difference{index} = v(xlatch{index}.fp) - v(xlatch{index}.fn)
+set instant = "$&when{index}"
+meas tran split{index} find difference{index} at=$instant
+echo "latch_split_{index} = $&split{index}"
+""")
+    return f"""model: bias path and latch with mismatch
+.include {header}
+.include {netlist}
+{parameters(passives)}
+{blocks(loads)}
+xlb rf_in base_in ind_q10 l={{lb}}
+rsource rf_in 0 50
+rload rf_out 0 50
+vclk clk_src 0 pulse(0 {{vdd_logic}} 20n 0.2n 0.2n 40n 100n)
+rclk clk_src clk 100
+{chr(10).join(latches)}
+.save @q.xcore.xq2.qnpn13g2[ie] v(sense) v(ref) v(vdd_logic) {saves}
+.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.control
+set num_threads=1
+{LOGIC_HIGH}
+set code = {code}
+{set_code('code')}
+op
+let core = -@q.xcore.xq2.qnpn13g2[ie]
+let margin = v(ref) - v(sense)
+echo "core_at_0 = $&core"
+echo "margin_at_0 = $&margin"
+tran 20p 40n
+{''.join(measures)}
+.endc
+.end
+"""
+
+
+LATCH_LEVEL = 0.45
+LATCH_PROBE = 1e-3
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file (frequency, then real and imaginary of each named vector)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no data")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: garbled number") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path}: rows do not match the header")
+    result = {"f": data[:, 0]}
+    for name in columns:
+        positions = [index for index, word in enumerate(header) if word.lower() == name.lower()]
+        if len(positions) == 2:
+            result[name] = data[:, positions[0]] + 1j * data[:, positions[1]]
+        elif len(positions) == 1:
+            result[name] = data[:, positions[0]]
+        else:
+            raise SimulationError(f"{path} has no column {name}")
+    return result
+
+
+def matrix(table, prefix):
+    return np.stack([np.stack([table[f"{prefix}_{i}_{j}"] for j in range(1, 4)], axis=-1)
+                     for i in range(1, 4)], axis=-2)
+
+
+def core_block(folder, passives):
+    names = [f"Y_{i}_{j}" for i in range(1, 4) for j in range(1, 4)]
+    sweep = read_table(folder / "core_sweep.txt", names)
+    band = read_table(folder / "core_band.txt", names)
+    point = read_table(folder / "core_noise.txt", names + [f"Cy_{i}_{j}" for i in range(1, 4) for j in range(1, 4)])
+    f = np.concatenate([sweep["f"], band["f"], point["f"]])
+    y = np.concatenate([matrix(sweep, "Y"), matrix(band, "Y"), matrix(point, "Y")])
+    order = np.argsort(f, kind="stable")
+    f, y = f[order], y[order]
+    keep = np.concatenate([[True], np.diff(f) > 0])
+    f, y = f[keep], y[keep].copy()
+    y[:, 2, 2] -= feed_admittance(f, passives)
+    noise_y = matrix(point, "Y")[0].copy()
+    noise_y[2, 2] -= feed_admittance(point["f"], passives)[0]
+    return model.CoreBlock(f=f, y=y, noise_f=float(point["f"][0]), noise_y=noise_y,
+                           noise_cy=matrix(point, "Cy")[0])
+
+
+def feed_admittance(f, passives):
+    return 1 / (model.q10_impedance(0.0, passives.le)[0].real + 2j * math.pi * np.asarray(f) * PORT_FEED)
+
+
+def code_transfer(figures):
+    arrays = {}
+    for name in ("core", "sense", "ref", "dac"):
+        arrays[name] = np.array(finite(figures, *[f"{name}_{code}" for code in range(CODES)]))
+    return arrays
+
+
+def mismatch_samples(header_path, header_text, netlist, passives, loads, code, transfer, folder, samples):
+    """Latch preamp gain and offsets, and the bias path's shifts at the trimmed code, over seeded samples."""
+    nominal = run(mismatch_deck(header_path, netlist, passives, loads, code, [0.0, LATCH_PROBE]),
+                  folder, "mismatch_nominal")
+    split_zero, split_probe = finite(nominal, "latch_split_0", "latch_split_1")
+    latch_gain = (split_probe - split_zero) / LATCH_PROBE
+    if not abs(latch_gain) > 1:
+        raise SimulationError(f"latch preamp gain {latch_gain} is below one")
+    core_nominal, margin_nominal = finite(nominal, "core_at_0", "margin_at_0")
+    gains, offsets, latch = [], [], []
+    for seed in range(1, samples + 1):
+        sample_header = folder / f"header_seed{seed}.spice"
+        sample_header.write_text(mismatch_header(header_text, seed))
+        result = run(mismatch_deck(sample_header, netlist, passives, loads, code, [0.0]),
+                     folder, f"mismatch_seed{seed}")
+        core_sample, margin_sample, split = finite(result, "core_at_0", "margin_at_0", "latch_split_0")
+        gains.append(core_sample / core_nominal - 1)
+        offsets.append(margin_sample - margin_nominal)
+        latch.append(-(split - split_zero) / latch_gain)
+    print(f"latch_gain = {latch_gain:.6g}")
+    return model.TrimBlocks(core=transfer["core"], sense=transfer["sense"], ref=transfer["ref"],
+                            gain=np.array(gains), offset=np.array(offsets), latch=np.array(latch))
+
+
+def intercept(header_path, netlist, passives, loads, code, core, temperature, folder):
+    """IIP3 from the core's two-tone run, referred to the source through the model's input transfer.
+
+    The intercept is first found as an amplitude at the core's input node, where the input stage
+    makes its distortion, and then divided by |v(core input) / EMF| of the linear model.
+    """
+    run(two_tone_deck(header_path, netlist, passives, loads, code), folder, "two_tone")
+    wave = read_table(folder / "two_tone.txt", ["v(base_in)", "v(rf_out)"])
+    f1, f2 = model.F_RF, model.F_RF + TONE_SPACING
+    tones = (f1, f2, 2 * f1 - f2, 2 * f2 - f1)
+    at_input = model.tone_amplitudes(wave["f"], wave["v(base_in)"], tones)
+    at_output = model.tone_amplitudes(wave["f"], wave["v(rf_out)"], tones)
+    intermod = max(at_output[2], at_output[3])
+    intercept_at_core = at_input[0] * math.sqrt(at_output[0] / intermod)
+    transfer_in = abs(model.input_transfer(core, passives, temperature, f1))
+    return {"iip3_dbm": model.amplitude_to_dbm(intercept_at_core / transfer_in),
+            "iip3_core_run_dbm": model.iip3_from_tones(at_output[0], intermod, TONE_DBM),
+            "input_transfer_db": 20 * math.log10(transfer_in)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES)
+    parser.add_argument("--rf-only", action="store_true", help="leave out the mismatch samples and the trim")
+    parser.add_argument("--no-linearity", action="store_true", help="leave out the two-tone run and IIP3")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="a top-level parameter in place of its value (lb, le), for what-if records")
+    args = parser.parse_args(argv)
+
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header_path or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    overrides = dict(item.split("=", 1) for item in args.set)
+    passives, loads = top_level(overrides=overrides)
+    header_text = Path(header_path).read_text()
+
+    # Code transfer and nominal trim
+    figures = run(code_transfer_deck(header_path, netlist, passives, loads), folder, "code_transfer")
+    transfer = code_transfer(figures)
+    margin = transfer["ref"] - transfer["sense"]
+    code = model.sar_search(lambda trial: margin[trial] > 0)
+    print(f"model_code = {code}")
+
+    # Mismatch samples of the bias path and the latch
+    trim = {}
+    if not args.rf_only:
+        trim_blocks = mismatch_samples(header_path, header_text, netlist, passives, loads, code, transfer,
+                                       folder, args.samples)
+        trim = model.trim_figures(trim_blocks)
+        errors = model.trim_monte_carlo(trim_blocks)
+        np.savetxt(folder / "trim_errors.csv", errors, fmt="%.5f", header="residual core-current error, %")
+
+    # RF: three-port of the core and its noise. The two-port block of the noise (emitter port
+    # shorted) comes from the extractor; its correlation with the emitter port from ngspice's .sp.
+    run(core_deck(header_path, netlist, passives, loads, code), folder, "core")
+    measured = core_block(folder, passives)
+    extracted = run(extractor_deck(header_path, netlist, passives, loads, code, EXTRACTOR_SOURCES),
+                    folder, "extractor")
+    points = [(1 / zs, noise_factor(finite(extracted, f"inoise2_{index}")[0], zs.real))
+              for index, zs in enumerate(EXTRACTOR_SOURCES)]
+    from_extractor = extract(points)
+    shorted = model.noisy_from_y(np.array([measured.noise_f]), measured.noise_y[None, :2, :2],
+                                 measured.noise_cy[None, :2, :2])
+    from_sp = model.noise_params(shorted)
+    noise_cy = measured.noise_cy.copy()
+    noise_cy[:2, :2] = model.cy_from_noise_params(measured.noise_y[:2, :2], from_extractor)
+    core = dataclasses.replace(measured, noise_cy=noise_cy)
+    rf = model.rf_figures(core, passives, temperature)
+
+    # Linearity: two tones through Lb into the core
+    linearity = {} if args.no_linearity else intercept(header_path, netlist, passives, loads, code, core,
+                                                       temperature, folder)
+
+    # Transistors: the whole LNA's .noise at the corner, trimmed by the RF benches' search
+    whole = run(transistor_deck(header_path, netlist, passives.instance), folder, "transistors")
+    nf_transistors, trim_code_transistors = finite(whole, "nf_db", "trim_code")
+
+    report = {
+        "nf_model_db": rf["nf_db"],
+        "nf_transistors_db": nf_transistors,
+        "nf_difference_db": rf["nf_db"] - nf_transistors,
+        "nf_error_db": abs(rf["nf_db"] - nf_transistors),
+        "s21_db": rf["s21_db"], "s11_db": rf["s11_db"], "s22_db": rf["s22_db"], "k_5g9": rf["k_5g9"],
+        "s21_band_min_db": rf["s21_band_min_db"], "s11_band_max_db": rf["s11_band_max_db"],
+        "k_min": rf["k_min"], "mu_min": rf["mu_min"],
+        "core_nfmin_db": from_extractor.nfmin_db, "core_rn_ohm": from_extractor.rn,
+        "core_ropt_ohm": from_extractor.ropt, "core_xopt_ohm": from_extractor.zopt.imag,
+        "core_nfmin_sp_difference_db": from_sp.nfmin_db - from_extractor.nfmin_db,
+        "transistor_trim_code": trim_code_transistors,
+    }
+    report.update(linearity)
+    report.update(trim)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def transistor_deck(header, netlist, parameters=""):
+    return f"""model: the whole LNA's noise figure on transistors
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/finebias_lna.spice
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna {parameters}
+.include {ROOT}/benches/fixture.inc
+.include {ROOT}/benches/nf_measure.inc
+.end
+"""
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ExtractionError, model.ModelError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,188 @@
+"""Tables and plots of the records run outside CI: the model over supply and temperature, the model at
+the corners with its trim distribution, and the whole LNA's two-tone run."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .spice import FIGURE
+
+SWEEP_COLUMNS = ["vdd", "temp", "model_code", "nf_model_db", "nf_transistors_db", "nf_error_db", "s21_db",
+                 "s11_db", "k_min", "iip3_dbm", "iip3_core_run_dbm"]
+CORNER_COLUMNS = ["corner", "model_code", "nf_model_db", "nf_transistors_db", "nf_error_db", "s21_db", "s11_db",
+                  "s22_db", "k_min", "mu_min", "iip3_dbm", "iip3_core_run_dbm", "untrimmed_error_pct",
+                  "trim_nominal_error_pct", "trim_mean_pct", "trim_3sigma_pct", "trim_low_pct", "trim_high_pct",
+                  "trim_worst_pct", "gain_sigma_pct", "offset_sigma_mv", "latch_sigma_mv"]
+TWO_TONE_COLUMNS = ["run", "iip3_dbm", "iip3_m25_dbm", "tone_gain_db", "im3_slope"]
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def figures_of(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def runs(folder, bench):
+    """Each run folder of a bench with the figures its log printed; a run that printed none is kept as failed."""
+    root = Path(folder) / "spec" / bench
+    if not root.is_dir():
+        raise RecordError(f"no runs of {bench} in {folder}")
+    result = []
+    for run in sorted(path for path in root.iterdir() if path.is_dir()):
+        logs = [run / "command.log", run / "run.log"]
+        log = next((path for path in logs if path.exists()), None)
+        values = figures_of(log) if log else {}
+        note = ""
+        if log is None:
+            note = "no log"
+        elif not values:
+            tail = [line for line in log.read_text().splitlines() if line.strip()]
+            note = tail[-1][:160] if tail else "empty log"
+        result.append((run.name, values, note))
+    if not result:
+        raise RecordError(f"{root} holds no runs")
+    return result
+
+
+def run_conditions(name):
+    """vdd and temp from a run folder's name such as tt_temp_-40.0_vdd_2.4."""
+    words = name.split("_")
+    conditions = {}
+    for key in ("vdd", "temp"):
+        if key in words and words.index(key) + 1 < len(words):
+            conditions[key] = float(words[words.index(key) + 1])
+    return conditions
+
+
+def write_table(path, columns, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns + ["status"])
+        for row in rows:
+            writer.writerow([format_value(row.get(column, "")) for column in columns] + [row.get("status", "")])
+
+
+def format_value(value):
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    return value
+
+
+def status(values, needed, note):
+    missing = [name for name in needed if name not in values]
+    if note or missing:
+        return "failed: " + (note or "no " + ", ".join(missing))
+    return "ok"
+
+
+def sweep(folder, table, plot):
+    rows = []
+    for name, values, note in runs(folder, "model_sweep"):
+        row = dict(values, **run_conditions(name))
+        row["status"] = status(values, ["nf_model_db", "iip3_dbm", "s21_db"], note)
+        rows.append(row)
+    rows.sort(key=lambda row: (row.get("vdd", 0), row.get("temp", 0)))
+    write_table(table, SWEEP_COLUMNS, rows)
+    good = [row for row in rows if row["status"] == "ok"]
+    if good and plot:
+        import matplotlib.pyplot as plt
+        figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+        for vdd in sorted({row["vdd"] for row in good}):
+            points = sorted((row["temp"], row["iip3_dbm"], row["s21_db"]) for row in good if row["vdd"] == vdd)
+            temps, iip3, gain = zip(*points)
+            axes[0].plot(temps, iip3, marker="o", label=f"{vdd:g} V")
+            axes[1].plot(temps, gain, marker="o", label=f"{vdd:g} V")
+        axes[0].axhline(-12, color="grey", linestyle="--", linewidth=0.8)
+        axes[0].set(xlabel="temperature (C)", ylabel="IIP3 (dBm)", title="IIP3 at 5.9 GHz, model, tt process")
+        axes[1].axhline(12, color="grey", linestyle="--", linewidth=0.8)
+        axes[1].set(xlabel="temperature (C)", ylabel="S21 (dB)", title="S21 at 5.9 GHz, model, tt process")
+        for axis in axes:
+            axis.grid(True, linewidth=0.4)
+            axis.legend(title="vcc", fontsize=8)
+        figure.tight_layout()
+        figure.savefig(plot)
+    return rows
+
+
+def corners(folder, table, plot):
+    rows = []
+    distributions = {}
+    for name, values, note in runs(folder, "model"):
+        row = dict(values, corner=name)
+        row["status"] = status(values, ["nf_error_db", "iip3_dbm", "trim_3sigma_pct"], note)
+        rows.append(row)
+        errors = Path(folder) / "spec" / "model" / name / "trim_errors.csv"
+        if errors.exists():
+            distributions[name] = np.loadtxt(errors)
+    order = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    rows.sort(key=lambda row: order.index(row["corner"]) if row["corner"] in order else len(order))
+    write_table(table, CORNER_COLUMNS, rows)
+    if distributions and plot:
+        import matplotlib.pyplot as plt
+        figure, axis = plt.subplots(figsize=(7, 3.8), dpi=100)
+        bins = np.linspace(-5, 5, 81)
+        for name in [corner for corner in order if corner in distributions]:
+            axis.hist(distributions[name], bins=bins, histtype="step", label=name)
+        for limit in (-5, 5):
+            axis.axvline(limit, color="grey", linestyle="--", linewidth=0.8)
+        axis.set(xlabel="core current after trim against 2.5 mA (%)", ylabel="draws of 10,000",
+                 title="Residual trim error from the model, 10,000 draws at each corner")
+        axis.legend(fontsize=8)
+        axis.grid(True, linewidth=0.4)
+        figure.tight_layout()
+        figure.savefig(plot)
+    return rows
+
+
+def two_tone(folder, table):
+    rows = []
+    for name, values, note in runs(folder, "two_tone"):
+        row = dict(values, run=name)
+        row["status"] = status(values, ["iip3_dbm", "tone_gain_db"], note)
+        rows.append(row)
+    write_table(table, TWO_TONE_COLUMNS, rows)
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["sweep", "corners", "two_tone"])
+    parser.add_argument("folder", help="the --out folder of the signoff sim run")
+    parser.add_argument("table", help="CSV to write")
+    parser.add_argument("--plot", help="PNG to write")
+    args = parser.parse_args(argv)
+    if args.record == "sweep":
+        rows = sweep(args.folder, args.table, args.plot)
+    elif args.record == "corners":
+        rows = corners(args.folder, args.table, args.plot)
+    else:
+        rows = two_tone(args.folder, args.table)
+    failed = [row for row in rows if row["status"] != "ok"]
+    for row in failed:
+        print(f"{args.record}: {row.get('corner') or row.get('run') or row.get('vdd')}: {row['status']}",
+              file=sys.stderr)
+    print(f"{args.record}: {len(rows) - len(failed)} of {len(rows)} runs recorded in {args.table}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

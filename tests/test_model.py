@@ -1,0 +1,300 @@
+import math
+
+import numpy as np
+import pytest
+
+from finebias import model, model_bench
+from finebias.noise_params import NoiseParams
+from finebias.spice import SimulationError
+
+F = np.array([5.9e9])
+KT4 = 4 * model.BOLTZMANN * model.T0
+
+
+def device(params, y=None):
+    """A noisy two-port with known noise parameters (a unilateral amplifier unless y is given)."""
+    y = np.array([[0.004 + 0.012j, 0], [0.08 + 0.05j, 0.02]]) if y is None else y
+    return model.noisy_from_y(F, y[None], model.cy_from_noise_params(y, params)[None])
+
+
+# Friis
+
+def test_friis_known_cascade():
+    assert model.friis([(2.0, 10.0), (3.0, 5.0)]) == pytest.approx(2.2)
+
+
+def test_friis_depends_on_order():
+    assert model.friis([(3.0, 5.0), (2.0, 10.0)]) == pytest.approx(3.2)
+
+
+def test_friis_rejects_unphysical_stage():
+    with pytest.raises(model.ModelError):
+        model.friis([(0.5, 10.0)])
+
+
+def test_cascade_of_noisy_networks_follows_friis():
+    first = device(NoiseParams(1.5, 20.0, complex(0.02, 0)), np.array([[0.02, 0], [-0.2, 0.02]]))
+    second = device(NoiseParams(2.0, 30.0, complex(0.02, 0)), np.array([[0.02, 0], [-0.4, 0.02]]))
+    gain = abs(first.s[0, 1, 0]) ** 2
+    both = first ** second
+    assert both.nf(50.0)[0].real == pytest.approx(model.friis([(1.5, gain), (2.0, 1.0)]), rel=1e-6)
+
+
+# Noise parameters through the correlation algebra
+
+@pytest.mark.parametrize("bopt", [-0.012, 0.009])
+def test_noise_parameters_round_trip_with_sign_of_bopt(bopt):
+    params = NoiseParams(1.26, 14.0, complex(0.011, bopt))
+    found = model.noise_params(device(params))
+    assert found.fmin == pytest.approx(1.26, rel=1e-6)
+    assert found.rn == pytest.approx(14.0, rel=1e-6)
+    assert found.yopt.real == pytest.approx(0.011, rel=1e-6)
+    assert found.yopt.imag == pytest.approx(bopt, rel=1e-6)
+
+
+def test_lossless_match_gives_back_fmin():
+    params = NoiseParams(1.3, 12.0, 1 / complex(20.0, -15.0))
+    # Shunt C then series L take 50 ohm to Zopt = 20 - j15 (the complex conjugate of the source the device wants)
+    target = params.zopt
+    rs, rl = 50.0, target.real
+    q = math.sqrt(rs / rl - 1)
+    shunt_b = q / rs
+    series_x = q * rl + target.imag
+    match = model.shunt(F, 1j * shunt_b) ** model.series(F, 1j * series_x)
+    match.noise = np.zeros((1, 2, 2), dtype=complex)
+    match.noise_freq = match.frequency
+    seen = 1 / (1 / (1j * shunt_b + 1 / rs) + 1j * series_x)
+    assert 1 / seen == pytest.approx(target, rel=1e-6)
+    assert (match ** device(params)).nf(50.0)[0].real == pytest.approx(1.3, rel=1e-6)
+
+
+def test_lossy_match_adds_noise():
+    params = NoiseParams(1.3, 12.0, 1 / complex(50.0, 0.0))
+    loss = model.series(F, 5.0, model.T0)
+    assert (loss ** device(params)).nf(50.0)[0].real > 1.3 * 1.09
+
+
+def test_matched_pad_at_temperature():
+    # Pi pad of 6.02 dB in 50 ohm: shunt 150.48, series 37.35, shunt 150.48
+    temperature = 378.15
+    pad = (model.shunt(F, 1 / 150.48, temperature) ** model.series(F, 37.35, temperature)
+           ** model.shunt(F, 1 / 150.48, temperature))
+    loss = 1 / abs(pad.s[0, 1, 0]) ** 2
+    assert abs(pad.s[0, 0, 0]) < 1e-3
+    assert pad.nf(50.0)[0].real == pytest.approx(1 + (loss - 1) * temperature / model.T0, rel=1e-4)
+
+
+# Emitter lead closing a three-port
+
+def nodal_three_port(r1=20.0, r2=30.0, r3=10.0):
+    """Y of the same network by nodal analysis, ports 1 and 2 to ground, port 3 between a and b."""
+    g1, g2, g3 = 1 / r1, 1 / r2, 1 / r3
+    # nodes p1 p2 a b
+    full = np.array([[g1, 0, -g1, 0], [0, g2, -g2, 0], [-g1, -g2, g1 + g2, 0], [0, 0, 0, g3]])
+    # change of variables a = V3 + b, then b is eliminated
+    basis = np.array([[1, 0, 0, 0], [0, 1, 0, 0], [0, 0, 1, 1], [0, 0, 0, 1]], dtype=float)
+    reduced = basis.T @ full @ basis
+    keep, internal = [0, 1, 2], [3]
+    y = reduced[np.ix_(keep, keep)] - reduced[np.ix_(keep, internal)] @ np.linalg.inv(
+        reduced[np.ix_(internal, internal)]) @ reduced[np.ix_(internal, keep)]
+    return y
+
+
+def test_closing_port_three_gives_the_known_two_port():
+    y = nodal_three_port()
+    assert y[0, 0] == pytest.approx(1 / 27.5)
+    closed, _ = model.close_emitter(y[None].astype(complex), None, np.array([1 / 5.0]), model.T0)
+    # with 5 ohm across a and b, node a sees 15 ohm to ground
+    assert closed[0, 0, 0].real == pytest.approx(1 / (20 + 1 / (1 / 30 + 1 / 15)))
+    assert closed[0, 1, 0].real == pytest.approx(-(1 / 20) * (1 / 30) / (1 / 20 + 1 / 30 + 1 / 15))
+
+
+def test_closing_keeps_thermal_equilibrium():
+    temperature = 350.0
+    y = nodal_three_port().astype(complex)
+    cy = 4 * model.BOLTZMANN * temperature * y.real
+    closed, closed_cy = model.close_emitter(y[None], cy[None], np.array([1 / complex(3.0, 8.0)]), temperature)
+    assert closed_cy[0] == pytest.approx(4 * model.BOLTZMANN * temperature * closed[0].real, rel=1e-6)
+
+
+# Linearity
+
+def cubic_two_tone(a1, a3, amplitude, f1=1e9, f2=1.05e9, points=40000):
+    span = 1 / (f2 - f1)
+    t = np.linspace(0, span, points, endpoint=False)
+    x = amplitude * (np.cos(2 * math.pi * f1 * t) + np.cos(2 * math.pi * f2 * t))
+    return t, a1 * x + a3 * x ** 3
+
+
+def test_iip3_of_known_cubic_from_its_tones():
+    a1, a3, amplitude = 10.0, -2.0, 0.01
+    f1, f2 = 1e9, 1.05e9
+    t, y = cubic_two_tone(a1, a3, amplitude, f1, f2)
+    tones = model.tone_amplitudes(np.append(t, t[-1] + t[1]), np.append(y, y[0]), (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    intercept = amplitude * math.sqrt(tones[0] / tones[2])
+    assert intercept == pytest.approx(model.iip3_of_cubic(a1, a3), rel=1e-3)
+    assert model.iip3_of_cubic(a1, a3) == pytest.approx(math.sqrt(4 / 3 * 5), rel=1e-12)
+
+
+def test_iip3_in_dbm_from_a_3_to_1_slope():
+    assert model.iip3_from_tones(1.0, 0.01, -30.0) == pytest.approx(-10.0)
+    assert model.iip3_from_tones(1.0, 0.001, -30.0) == pytest.approx(0.0)
+
+
+def test_available_power_of_a_source():
+    # 0.632 V amplitude behind 50 ohm makes 1 mW available
+    assert model.amplitude_to_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tone_amplitudes_need_whole_periods():
+    t = np.linspace(0, 1.37e-9, 1000)
+    with pytest.raises(model.ModelError):
+        model.tone_amplitudes(t, np.sin(2 * math.pi * 1e9 * t), (1e9,))
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "backwards"])
+def test_tone_amplitudes_reject_bad_waveforms(bad):
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.sin(2 * math.pi * 1e9 * t)
+    if bad == "nan":
+        v[5] = np.nan
+    elif bad == "short":
+        t, v = t[:5], v[:5]
+    else:
+        t = t[::-1]
+    with pytest.raises(model.ModelError):
+        model.tone_amplitudes(t, v, (1e9,))
+
+
+# Trim
+
+def linear_blocks(gain=(0.0,) * 6, offset=(0.0,) * 6, latch=(0.0,) * 6):
+    codes = np.arange(64)
+    core = 2.5e-3 * (0.65 + 0.8 * codes / 63)
+    sense = core / 5 * 400 / 8 * 8
+    ref = np.full(64, 2.5e-3 * 1.006 / 5 * 400)
+    return model.TrimBlocks(core=core, sense=sense, ref=ref, gain=np.array(gain), offset=np.array(offset),
+                            latch=np.array(latch))
+
+
+def test_sar_search_finds_the_last_low_code():
+    assert model.sar_search(lambda code: code <= 37) == 37
+    assert model.sar_search(lambda code: False) == 0
+    assert model.sar_search(lambda code: True) == 63
+
+
+def test_trim_without_mismatch_lands_below_the_reference():
+    blocks = linear_blocks()
+    figures = model.trim_figures(blocks, draws=200)
+    code = figures["trim_code"]
+    assert blocks.ref[code] > blocks.sense[code] and blocks.ref[code + 1] <= blocks.sense[code + 1]
+    assert figures["trim_3sigma_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["trim_mean_pct"] == pytest.approx(figures["trim_nominal_error_pct"])
+
+
+def test_trim_spread_follows_the_gain_sigma():
+    gains = np.array([0.02, -0.02, 0.01, -0.01, 0.0, 0.015, -0.015])
+    figures = model.trim_figures(linear_blocks(gain=gains, offset=np.zeros(7)), draws=20000)
+    expected = 3 * 100 * np.std(gains, ddof=1)
+    # the SAR step adds a uniform part of one LSB on top
+    lsb = figures["trim_lsb_pct"]
+    assert figures["trim_3sigma_pct"] == pytest.approx(3 * math.sqrt((expected / 3) ** 2 + lsb ** 2 / 12), rel=0.05)
+
+
+def test_trim_draws_are_fixed_by_the_seed():
+    blocks = linear_blocks(gain=[0.01, -0.01, 0.02, 0.0, -0.02], offset=[1e-3, -1e-3, 0, 2e-3, -2e-3],
+                           latch=[1e-3, -1e-3, 0.5e-3, 0, -0.5e-3])
+    assert np.array_equal(model.trim_monte_carlo(blocks, 500, seed=3), model.trim_monte_carlo(blocks, 500, seed=3))
+
+
+@pytest.mark.parametrize("broken", ["short", "nan", "falling", "few"])
+def test_trim_blocks_reject_missing_or_garbled_results(broken):
+    codes = np.arange(64)
+    core = 2.5e-3 * (0.65 + 0.8 * codes / 63)
+    arguments = dict(core=core, sense=core * 80, ref=np.full(64, 0.2), gain=np.zeros(6), offset=np.zeros(6),
+                     latch=np.zeros(6))
+    if broken == "short":
+        arguments["core"] = core[:63]
+    elif broken == "nan":
+        arguments["sense"] = np.where(codes == 9, np.nan, core * 80)
+    elif broken == "falling":
+        arguments["core"] = core[::-1]
+    else:
+        arguments["latch"] = np.zeros(3)
+    with pytest.raises(model.ModelError):
+        model.TrimBlocks(**arguments)
+
+
+# Block results
+
+def core_arrays():
+    y = np.tile(np.eye(3, dtype=complex) * 0.02, (4, 1, 1))
+    return dict(f=np.array([1e8, 1e9, 5.9e9, 2e10]), y=y, noise_f=5.9e9, noise_y=y[2],
+                noise_cy=np.eye(3) * 1e-22)
+
+
+@pytest.mark.parametrize("broken", ["nan", "shape", "cy", "length"])
+def test_core_block_rejects_missing_or_garbled_results(broken):
+    arguments = core_arrays()
+    if broken == "nan":
+        arguments["y"] = arguments["y"].copy()
+        arguments["y"][1, 0, 0] = np.nan
+    elif broken == "shape":
+        arguments["y"] = arguments["y"][:, :2, :2]
+    elif broken == "cy":
+        arguments["noise_cy"] = -np.eye(3) * 1e-22
+    else:
+        arguments["f"] = arguments["f"][:3]
+    with pytest.raises(model.ModelError):
+        model.CoreBlock(**arguments)
+
+
+def test_wrdata_table_is_read(tmp_path):
+    path = tmp_path / "core_noise.txt"
+    path.write_text(" frequency Y_1_1 Y_1_1 Cy_1_1 Cy_1_1\n 5.9e9 1e-3 2e-3 3e-22 0\n")
+    table = model_bench.read_table(path, ["Y_1_1", "Cy_1_1"])
+    assert table["Y_1_1"][0] == complex(1e-3, 2e-3)
+    assert table["Cy_1_1"][0] == complex(3e-22, 0)
+
+
+@pytest.mark.parametrize("text", [None, "", " frequency Y_1_1 Y_1_1\n 5.9e9 1e-3 zz\n",
+                                  " frequency Y_1_1 Y_1_1\n 5.9e9 1e-3\n", " frequency Y_2_2 Y_2_2\n 5.9e9 1 2\n"])
+def test_wrdata_table_fails_when_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "core_noise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError):
+        model_bench.read_table(path, ["Y_1_1"])
+
+
+def test_mismatch_header_switches_sections_and_seed():
+    header = "\n".join([".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerMOShv.lib mos_ss",
+                        ".lib /kit/cornerRES.lib res_wcs", ".lib /kit/cornerCAP.lib cap_wcs",
+                        ".lib /kit/cornerHBT.lib hbt_wcs", ".lib /kit/cornerDIO.lib dio_ss",
+                        ".option seed=1", ".temp 105"])
+    text = model_bench.mismatch_header(header, 7)
+    assert ".lib /kit/cornerHBT.lib hbt_wcs_mismatch" in text
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=7" in text and ".option seed=1" not in text
+
+
+def test_mismatch_header_without_seed_fails():
+    with pytest.raises(model.ModelError):
+        model_bench.mismatch_header(".lib /kit/cornerHBT.lib hbt_typ\n", 3)
+
+
+def test_top_level_passives_are_read():
+    passives, loads = model_bench.top_level()
+    assert passives.lb == pytest.approx(2.0e-9)
+    assert passives.le == pytest.approx(0.12e-9)
+    assert passives.emitter_route == pytest.approx(0.103e-9)
+    assert passives.rf_in_load == pytest.approx(40e-15)
+    assert "base_in" in loads
+
+
+def test_top_level_without_lb_fails(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt finebias_lna a b\n+ le=0.1n lroute_emit=0 lroute_degen=0\n\ncw_rf_in rf_in gnd 40f\n.ends\n")
+    with pytest.raises(model.ModelError):
+        model_bench.top_level(path)

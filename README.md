@@ -37,10 +37,16 @@ Every figure below comes from `signoff run signoff/finebias_lna.toml` at the fiv
 | final code of the latch and SAR / code of the RF benches' search | extracted core | 31 / 31 | 32 / 32 | 33 / 33 | 30 / 30 | 31 / 31 |
 | enable to final code (2 us or less) | extracted core | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
 | tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.38 | 15.61 | 14.17 | 16.05 | 14.91 |
+| model NF less the transistors' NF, absolute (0.3 dB or less) | model | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
+| S21 in band, least, from the model (12 dB or more, own row) | model | 15.49 | 15.68 | 14.24 | 16.02 | 14.91 |
+| IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -12.07 | -12.17 | -10.19 | -13.83 | -11.68 |
+| trimmed current, mean less and plus 3 sigma of 10,000 draws (within 5%, own rows) | model | -2.92 / +2.20 | -2.81 / +1.77 | -3.13 / +2.13 | -2.83 / +2.21 | -2.94 / +3.02 |
 
 With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. A fixed-code transient of the -20 dBm tone with a 4 ps limit, run once outside CI at fast_cold and code 30, read Q2's peak as 1.383 V against the bench's 1.382 V.
 
-Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
+The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb ahead of it in scikit-rf; a two-tone run of the core for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0003 dB at every corner. Its IIP3 misses the stretch row's -12 dBm at tt by 0.07 dB and at fast_cold by 1.8 dB. A two-tone transient of the whole LNA at tt (`make two-tone`, outside CI) reads -12.21 dBm against the model's -12.07 dBm. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
+
+Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. The stock OpenROAD flow (flow/run_flow.sh) routes it with no violation, and its worst slack with a 5% derate is 8.835 ns of setup and 0.127 ns of hold over the slow and fast Liberty corners. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
 
 The Nx sweep (same run, a bare npn13G2 at the core's current density, tt) puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The sweep finds Q1's total Nx in the core's netlist by its emitter, because the extraction renames the slices.
 
@@ -62,7 +68,7 @@ lna_core is drawn by one Magic Tcl script (layout/lna_core.tcl) over the kit's K
 
 ## Running it
 
-The project needs the tools of this machine kind (ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys), the SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make setup` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) and checks for the rest. `make` alone lists the targets, and `make bench BENCH=sp CORNER=slow_hot` runs one bench at one corner.
+The project needs the tools of this machine kind (ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`), the SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make setup` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) and checks for the rest. `make` alone lists the targets, and `make bench BENCH=sp CORNER=slow_hot` runs one bench at one corner.
 
 The main job, the whole LNA at the typical corner with every bench printing its figures:
 
@@ -72,7 +78,9 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
     make setup test
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/lna_core.toml ends in SIGNOFF PASS. signoff/finebias_lna.toml ends in `SIGNOFF OPEN` until the Python model, the SAR's OpenROAD flow, the last two planted faults and the datasheet are built, and those rows and parts are listed in signoff/pending, which CI prints (`make pending`). The crossings of the ranges run outside CI with `make crossings`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI. signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
+
+Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (a two-tone transient of the whole LNA at tt) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row) and the SAR's keep decision inverted (caught by the logic bench).
 
 | Path | Contents |
 |---|---|
@@ -81,7 +89,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. signoff/lna
 | layout/ | the core's Magic script, its PCell export and plot scripts |
 | rtl/ | trim_sar and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the RTL bench script and the shared fixture |
-| finebias/ | noise-parameter extractor, Nx sweep and plot, and the kit-rule script |
+| finebias/ | noise-parameter extractor, Nx sweep and plot, the model and its testbench, the records and datasheet scripts, and the kit-rule script |
+| flow/ | the SAR's OpenROAD configuration, constraints and run script |
+| records/ | configurations of the records that run outside CI |
+| doc/ | the datasheet, the design review and notes, the crossings and the plots |
 | crossings/ | the crossings configuration and its table script |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
