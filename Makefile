@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CELLS := lna_core lna_load trim_dac strongarm_latch
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-TYPICAL_BENCHES := nx_sweep sp noise op startup
+TYPICAL_BENCHES := nx_sweep sp noise op startup model
 
 .DEFAULT_GOAL := help
 BENCH ?= sp

@@ -8,7 +8,7 @@ the size whose optimum source resistance is 50 ohm, so it draws 43% less
 current than that size for less than 0.05 dB more noise. The cascode Q2 drives
 a Q-10 tank that is matched to 50 ohm. A replica mirror sets the 2.5 mA core
 current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim
-that current against a reference current that the chip supplies.
+that current against a reference current that the host chip supplies.
 
 .. code-block:: text
 
@@ -181,11 +181,11 @@ devices are silent in transient.
 
 .. include:: datasheet_results.inc
 
-With mismatch of the bias path (20 fixed seeds, extracted core), the core
-current after trim lies between -1.35% and +1.00% at tt with a mean of
--0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35%.
-Before trim, the sigma of the core current over the same samples is 0.75% at
-tt. The model's prediction of the same spread is in Model records below.
+The second table comes from the start-up testbench's 20 mismatch samples of
+the bias path (fixed seeds, extracted core) at tt and fast_hot. The trim
+takes the spread before trim, with its offset of up to 2.15% at fast_hot,
+down to a spread whose mean lies within 0.35% of 2.5 mA. The model's
+prediction of the same spread over 10,000 draws is in the Model section.
 
 .. image:: datasheet_sparams.png
 
@@ -204,9 +204,9 @@ from a 50 ohm source with its reactance tuned out.
 Model
 -----
 
-The model reads like its equations. At each corner the model testbench
-(finebias/model_bench.py) first simulates the blocks and then builds the LNA
-from them.
+The model (finebias/model.py) is written as the network equations of the
+LNA. At each corner the model testbench (finebias/model_bench.py) first
+simulates the blocks and then builds the LNA from them.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +215,11 @@ from them.
      - Block simulation at the corner
      - How the model uses it
    * - Core with its load
-     - three-port of lna_core and lna_load from 0.1 to 20 GHz (the core's
-       input, rf_out, and a port across emit and degen), with the DAC at the
-       trimmed code; .sp noise correlation at 5.9 GHz; the extractor on the
-       core two-port from four source admittances in .noise
+     - the three-port of lna_core and lna_load from 0.1 to 20 GHz (the
+       core's input, rf_out, and a port across emit and degen) with the DAC
+       at the trimmed code, its noise correlation from .sp at 5.9 GHz, and
+       the extractor on the core two-port from four source admittances in
+       .noise
      - Le (Q 10, with the drawn routes) closes the emitter port through
        the correlation-matrix algebra; the extractor gives the two-port's
        noise block
@@ -238,10 +239,13 @@ from them.
 
 The latch's offset in the model is that of its PMOS preamplifier, read as the
 split of its integration nodes at the moment their common mode reaches
-0.45 V and divided by the preamplifier's gain of about 31. The latch's own
-mismatch, divided by that gain, is left out. The model then gives NF, S21,
-S11, S22, K and mu, IIP3, and the residual trim error with its mean and
-3-sigma spread.
+0.45 V and divided by the preamplifier's gain at that moment (15 at
+slow_cold to 41 at fast_hot). The latch's own mismatch, divided by that gain,
+is left out. At tt the model's latch sigma is 0.74 mV, against 0.71 mV
+from the latch_offset testbench's 20 samples of the whole latch. The model
+then gives NF, S21, S11, S22, K and mu, IIP3, and the residual trim error
+with its mean and 3-sigma spread. Its NF agrees with the whole LNA's .noise,
+run in the same testbench at the same corner, within 0.0003 dB.
 
 .. include:: datasheet_model.inc
 
@@ -255,6 +259,17 @@ trim distribution (doc/records/model_corners.csv). ``make two-tone`` runs one
 two-tone transient of the whole LNA at tt (doc/records/two_tone.csv).
 
 .. include:: datasheet_records.inc
+
+The whole LNA's two-tone transient at tt reads an IIP3 of -12.21 dBm from
+-30 dBm tones, against -12.07 dBm from the model at the same corner. Between
+-30 and -25 dBm a tone its IM3 rises by 2.66 dB for each dB, not 3, so terms
+above the third order already show at -25 dBm and the -30 dBm figure is the
+one to set beside the model. The model's IIP3 rises with temperature (from
+-13.0 dBm at -40 C to -11.0 dBm at 105 C at tt) and hardly moves with the
+supply. The stretch row asks for -12 dBm or more, which the model meets at
+slow_hot and fast_hot but misses by 0.07 dB at tt, 0.17 dB at slow_cold and
+1.83 dB at fast_cold. doc/design_notes.rst records three attempts with a
+larger Le and why none was kept.
 
 .. image:: model_sweep.png
 
@@ -290,9 +305,10 @@ Integration
 Inductors. Lb (2.0 nH), Le (0.12 nH) and Lc (2.2 nH) are modelled at Q 10 at
 5.9 GHz, Lb from rf_in to the core's input, Le between the emit and degen
 pins of lna_core, and Lc inside lna_load. Their loss sets much of the result.
-Lb's loss is the largest single part of the NF. In the model's records
-(make model-corners), a lossless Lb lowers the NF by 0.62 dB at tt and
-0.73 dB at slow_hot. Le's DC resistance is matched in the replica by RRET (3.26 ohm) on
+Lb's loss is the largest single part of the NF. The model splits the NF by
+Friis into the front end (the rf_in wire load and Lb) and the core, and the
+front end takes 0.62 dB at tt and 0.72 dB at slow_hot (nf_front_share_db of
+the model testbench). Le's DC resistance is matched in the replica by RRET (3.26 ohm) on
 the assumption of 0.445 ohm, and Lc's Q together with the rsil de-Q sets the
 gain. An inductor of higher Q lowers the NF and raises the gain, and the
 rsil across Lc keeps K above 1. A different Le resistance shifts the trimmed

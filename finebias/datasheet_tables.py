@@ -44,6 +44,8 @@ MODEL_FIGURES = [
     ("s11_db", "S11 at 5.9 GHz (dB)", 1),
     ("s22_db", "S22 at 5.9 GHz (dB)", 1),
     ("k_min", "K, 0.1 to 20 GHz, least", 1),
+    ("nf_core_db", "NF of the core from the impedance Lb presents (dB)", 2),
+    ("nf_front_share_db", "NF taken by the wire load and Lb, by Friis (dB)", 2),
     ("core_nfmin_db", "core two-port NFmin (dB)", 2),
     ("core_ropt_ohm", "core two-port Ropt (ohm)", 1),
     ("iip3_dbm", "IIP3, model (dBm)", 2),
@@ -112,8 +114,24 @@ def read_values(path):
             if re.search(r"sample", where):
                 samples.setdefault(record["row"], {}).setdefault(corner, []).append(value)
             else:
-                plain.setdefault(record["row"], {})[corner] = value
+                plain.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return plain, samples
+
+
+def worst(values, bound):
+    """The value nearest its limit where a row is judged at several conditions of one corner."""
+    if values is None:
+        return None
+    low, high, _ = bound
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    if low is not None and high is not None:
+        return max(values, key=lambda value: min(value - low, high - value) * -1)
+    if len(values) != 1:
+        raise TableError(f"{len(values)} values of an unbounded row at one corner")
+    return values[0]
 
 
 def cell(value, digits):
@@ -138,22 +156,37 @@ def results_table(values_path):
         if name not in plain:
             raise TableError(f"row {name} has no value in {values_path}")
         rows.append([words, limit_text(bounds[name]), source]
-                    + [cell(plain[name].get(corner), digits) for corner in CORNERS])
+                    + [cell(worst(plain[name].get(corner), bounds[name]), digits) for corner in CORNERS])
     return list_table("Results at the five corners", ["Figure", "Limit", "Source"] + CORNERS, rows)
 
 
-def mismatch_table(values_path):
-    _, samples = read_values(values_path)
+def sample_figures(run_folder, bench="startup"):
+    """Per corner, the figures of each mismatch sample's run log."""
+    found = {}
+    root = Path(run_folder) / "spec" / bench
+    for run in sorted(root.glob("*_sample_*")):
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", run.name)
+        log = run / "run.log"
+        if not match or not log.exists():
+            continue
+        found.setdefault(match.group(1), []).append(figures_of(log))
+    if not found:
+        raise TableError(f"no mismatch samples of {bench} in {run_folder}")
+    return found
+
+
+def mismatch_table(run_folder):
     rows = []
-    for name, words in (("untrimmed_spread", "before trim (mid-scale code)"),
-                        ("core_current_mismatch", "after trim"),
-                        ("core_current_mismatch_fast_hot", "after trim")):
-        for corner, values in sorted(samples.get(name, {}).items()):
-            values = np.array(values)
+    for corner, runs in sample_figures(run_folder).items():
+        for name, words in (("untrimmed_error_pct", "before trim (mid-scale code)"),
+                            ("core_error_pct", "after trim")):
+            values = np.array([figures[name] for figures in runs if name in figures])
+            if values.size != len(runs) or values.size < 2:
+                raise TableError(f"{name} is missing from some samples at {corner}")
             rows.append([words, corner, str(values.size), f"{values.min():.2f}", f"{values.max():.2f}",
                          f"{values.mean():.2f}", f"{values.std(ddof=1):.2f}"])
-    if not rows:
-        raise TableError(f"no mismatch samples in {values_path}")
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    rows.sort(key=lambda row: (order.get(row[1], len(order)), row[0] != "before trim (mid-scale code)"))
     return list_table("Core current against 2.5 mA over the mismatch samples of the bias path (%)",
                       ["Bias", "Corner", "Samples", "Least", "Greatest", "Mean", "Sigma"], rows)
 
@@ -220,7 +253,7 @@ def main(argv=None):
     values = Path(args.run) / "spec" / "values.csv"
     out = Path(args.out)
     outputs = {
-        "datasheet_results.inc": results_table(values) + "\n" + mismatch_table(values),
+        "datasheet_results.inc": results_table(values) + "\n" + mismatch_table(args.run),
         "datasheet_model.inc": model_table(args.run),
         "datasheet_flow.inc": flow_table(args.run),
         "datasheet_records.inc": records_tables(args.records),

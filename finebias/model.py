@@ -178,6 +178,8 @@ class Passives:
     le: float                  # H, Q 10
     emitter_route: float       # H, drawn, lossless
     rf_in_load: float          # F, wire load ahead of Lb
+    parameter_line: str = ""   # .param line for the block decks
+    instance_parameters: str = ""  # parameters given to the top level's instance
 
     def lead_admittance(self, f):
         return 1 / (q10_impedance(f, self.le) + 2j * math.pi * np.atleast_1d(f) * self.emitter_route)
@@ -236,15 +238,34 @@ def db20(value):
     return 20 * np.log10(np.abs(value))
 
 
+def available_gain_and_output(net):
+    """Available gain from a Z0 source, and the impedance the output then presents."""
+    s = net.s[0]
+    gain = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
+    return gain, Z0 * (1 + s[1, 1]) / (1 - s[1, 1])
+
+
 def rf_figures(core, passives, temperature, band=(5.85e9, 5.925e9)):
-    """NF at the noise frequency; S21, S11, S22 and K there and over the band and sweep."""
+    """NF at the noise frequency; S21, S11, S22 and K there and over the band and sweep.
+
+    The NF is also split by Friis into the front end (wire load and Lb) and the core, which sees
+    the impedance that Lb presents to it.
+    """
     noisy = lna(core, passives, temperature, noise=True)
     figure = float(noisy.nf(Z0)[0].real)
+    front = front_end(np.array([core.noise_f]), passives, temperature)
+    front_gain, front_output = available_gain_and_output(front)
+    core_figure = float(core_two_port(core, passives, temperature, noise=True).nf(front_output)[0].real)
+    by_friis = friis([(float(front.nf(Z0)[0].real), front_gain), (core_figure, 1.0)])
+    if abs(by_friis / figure - 1) > 1e-6:
+        raise ModelError(f"Friis gives a noise factor of {by_friis:.6f} where the cascade gives {figure:.6f}")
     point = lna(core, passives, temperature, f=np.array([core.noise_f])).s[0]
     band_f = np.linspace(band[0], band[1], 16)
     in_band = lna(core, passives, temperature, f=band_f).s
     sweep = lna(core, passives, temperature).s
     return {"nf_db": 10 * math.log10(figure),
+            "nf_core_db": 10 * math.log10(core_figure),
+            "nf_front_share_db": 10 * math.log10(figure / core_figure),
             "s21_db": float(db20(point[1, 0])),
             "s11_db": float(db20(point[0, 0])),
             "s22_db": float(db20(point[1, 1])),
@@ -295,13 +316,6 @@ def iip3_from_tones(fundamental, intermod, input_level):
     if not (fundamental > 0 and intermod > 0):
         raise ModelError("tone amplitudes must be positive")
     return input_level + (20 * math.log10(fundamental) - 20 * math.log10(intermod)) / 2
-
-
-def iip3_of_cubic(a1, a3):
-    """Input intercept amplitude of y = a1 x + a3 x^3: sqrt(4/3 |a1/a3|)."""
-    if a1 == 0 or a3 == 0:
-        raise ModelError("a cubic needs non-zero a1 and a3")
-    return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
 def amplitude_to_dbm(amplitude, resistance=Z0):

@@ -42,11 +42,11 @@ def top_level(path=TOP_LEVEL, overrides=None):
     if not needed <= parameters.keys() or "rf_in" not in loads:
         raise model.ModelError(f"top level {path} lacks {sorted(needed - parameters.keys())} or rf_in's wire load")
     value = {key: spice_number(text) for key, text in parameters.items()}
-    passives = model.Passives(lb=value["lb"], le=value["le"],
-                              emitter_route=value["lroute_emit"] + value["lroute_degen"],
-                              rf_in_load=spice_number(loads["rf_in"]))
-    passives.lines = ".param " + " ".join(f"{key}={parameters[key]}" for key in sorted(needed))
-    passives.instance = " ".join(f"{key}={value}" for key, value in sorted((overrides or {}).items()))
+    passives = model.Passives(
+        lb=value["lb"], le=value["le"], emitter_route=value["lroute_emit"] + value["lroute_degen"],
+        rf_in_load=spice_number(loads["rf_in"]),
+        parameter_line=".param " + " ".join(f"{key}={parameters[key]}" for key in sorted(needed)),
+        instance_parameters=" ".join(f"{key}={text}" for key, text in sorted((overrides or {}).items())))
     return passives, loads
 
 
@@ -89,7 +89,7 @@ def blocks(loads, le_emitter=True):
 
 
 def parameters(passives):
-    return passives.lines
+    return passives.parameter_line
 
 
 def set_code(variable):
@@ -475,7 +475,7 @@ def main(argv=None):
                                                        temperature, folder)
 
     # Transistors: the whole LNA's .noise at the corner, trimmed by the RF benches' search
-    whole = run(transistor_deck(header_path, netlist, passives.instance), folder, "transistors")
+    whole = run(transistor_deck(header_path, netlist, passives.instance_parameters), folder, "transistors")
     nf_transistors, trim_code_transistors = finite(whole, "nf_db", "trim_code")
 
     report = {
@@ -483,6 +483,7 @@ def main(argv=None):
         "nf_transistors_db": nf_transistors,
         "nf_difference_db": rf["nf_db"] - nf_transistors,
         "nf_error_db": abs(rf["nf_db"] - nf_transistors),
+        "nf_core_db": rf["nf_core_db"], "nf_front_share_db": rf["nf_front_share_db"],
         "s21_db": rf["s21_db"], "s11_db": rf["s11_db"], "s22_db": rf["s22_db"], "k_5g9": rf["k_5g9"],
         "s21_band_min_db": rf["s21_band_min_db"], "s11_band_max_db": rf["s11_band_max_db"],
         "k_min": rf["k_min"], "mu_min": rf["mu_min"],

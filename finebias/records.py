@@ -42,14 +42,16 @@ def runs(folder, bench):
         raise RecordError(f"no runs of {bench} in {folder}")
     result = []
     for run in sorted(path for path in root.iterdir() if path.is_dir()):
-        logs = [run / "command.log", run / "run.log"]
-        log = next((path for path in logs if path.exists()), None)
-        values = figures_of(log) if log else {}
+        # a command prints to command.log, a deck to run.log and its post script to post.log
+        logs = [path for path in (run / "command.log", run / "run.log", run / "post.log") if path.exists()]
+        values = {}
+        for log in logs:
+            values.update(figures_of(log))
         note = ""
-        if log is None:
+        if not logs:
             note = "no log"
         elif not values:
-            tail = [line for line in log.read_text().splitlines() if line.strip()]
+            tail = [line for line in logs[0].read_text().splitlines() if line.strip()]
             note = tail[-1][:160] if tail else "empty log"
         result.append((run.name, values, note))
     if not result:

@@ -7,19 +7,35 @@ from finebias import datasheet_tables
 CASE = Path(__file__).parent / "cases/signoff_values.csv"
 
 
+def sample_run(folder, values):
+    for index, (trimmed, untrimmed) in enumerate(values, start=1):
+        run = folder / "spec/startup" / f"tt_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"core_error_pct = {trimmed}\nuntrimmed_error_pct = {untrimmed}\n")
+
+
 def test_sample_statistics_in_both_orders(tmp_path):
-    table = datasheet_tables.mismatch_table(CASE)
+    values = [(-0.2, 0.5), (0.4, -1.0), (0.1, 1.5)]
+    sample_run(tmp_path / "a", values)
+    sample_run(tmp_path / "b", values[::-1])
+    table = datasheet_tables.mismatch_table(tmp_path / "a")
     assert "* - before trim (mid-scale code)\n     - tt\n     - 3\n     - -1.00\n     - 1.50\n     - 0.33\n     - 1.26" in table
-    reversed_case = tmp_path / "values.csv"
-    lines = CASE.read_text().splitlines()
-    reversed_case.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
-    assert datasheet_tables.mismatch_table(reversed_case) == table
+    assert "* - after trim\n     - tt\n     - 3\n     - -0.20\n     - 0.40\n     - 0.10\n     - 0.30" in table
+    assert datasheet_tables.mismatch_table(tmp_path / "b") == table
+
+
+def test_sample_missing_a_figure_fails(tmp_path):
+    sample_run(tmp_path, [(-0.2, 0.5), (0.4, -1.0)])
+    (tmp_path / "spec/startup/tt_sample_2/run.log").write_text("core_error_pct = 0.4\n")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.mismatch_table(tmp_path)
 
 
 def test_corner_values_are_kept_apart():
     plain, samples = datasheet_tables.read_values(CASE)
-    assert plain["s21_band"] == {"tt": 15.49, "slow_hot": 14.24}
+    assert plain["s21_band"] == {"tt": [15.49], "slow_hot": [14.24]}
     assert samples["core_current_mismatch"] == {"tt": [-0.2, 0.4]}
+    assert plain["vce_op"] == {"tt": [1.02, 1.19]}
 
 
 def test_missing_row_fails():
@@ -44,3 +60,12 @@ def test_limit_words():
     assert datasheet_tables.limit_text((None, 3.8, False)) == "3.8 or less"
     assert datasheet_tables.limit_text((-5, 5, False)) == "-5 to 5"
     assert datasheet_tables.limit_text((-12, None, True)) == "-12 or more (stretch)"
+
+
+def test_worst_of_several_conditions_in_both_orders():
+    assert datasheet_tables.worst([1.02, 1.19], (None, 1.5, False)) == 1.19
+    assert datasheet_tables.worst([1.19, 1.02], (None, 1.5, False)) == 1.19
+    assert datasheet_tables.worst([14.2, 15.5], (12, None, False)) == 14.2
+    assert datasheet_tables.worst([15.5, 14.2], (12, None, False)) == 14.2
+    assert datasheet_tables.worst([-0.8, 0.4], (-5, 5, False)) == -0.8
+    assert datasheet_tables.worst([0.4, -4.9], (-5, 5, False)) == -4.9

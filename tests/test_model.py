@@ -132,8 +132,9 @@ def test_iip3_of_known_cubic_from_its_tones():
     t, y = cubic_two_tone(a1, a3, amplitude, f1, f2)
     tones = model.tone_amplitudes(np.append(t, t[-1] + t[1]), np.append(y, y[0]), (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
     intercept = amplitude * math.sqrt(tones[0] / tones[2])
-    assert intercept == pytest.approx(model.iip3_of_cubic(a1, a3), rel=1e-3)
-    assert model.iip3_of_cubic(a1, a3) == pytest.approx(math.sqrt(4 / 3 * 5), rel=1e-12)
+    # y = a1 x + a3 x^3 meets its IM3 at an amplitude of sqrt(4/3 |a1/a3|)
+    assert intercept == pytest.approx(math.sqrt(4 / 3 * abs(a1 / a3)), rel=1e-3)
+    assert intercept == pytest.approx(2.582, rel=1e-3)
 
 
 def test_iip3_in_dbm_from_a_3_to_1_slope():

@@ -34,3 +34,12 @@ def test_run_missing_a_figure_fails(tmp_path):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(records.RecordError):
         records.runs(tmp_path, "model")
+
+
+def test_post_script_figures_are_read(tmp_path):
+    run = tmp_path / "spec/two_tone/tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("trim_code = 31\n")
+    (run / "post.log").write_text("iip3_dbm = -12.2\ntone_gain_db = 15.07\n")
+    rows = records.two_tone(tmp_path, tmp_path / "two_tone.csv")
+    assert rows[0]["status"] == "ok" and rows[0]["iip3_dbm"] == -12.2

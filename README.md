@@ -15,6 +15,8 @@ finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GH
           └─ ref ─ R_ref ─ gnd ─────────── strongarm_latch ─┘─ comp ─ trim_sar (SystemVerilog)
 ```
 
+The datasheet, written for an engineer who integrates the IP, is doc/datasheet.rst.
+
 The DAC mirrors the bench reference current through degenerated sinks, so the trimmed current rests on rppd ratios and holds when supply or temperature moves after the trim. The emitter inductor Le sits between Q1's emitters (emit) and the top of R_E ∥ C_E (degen), so C_E's bottom plates are on ground and their substrate capacitance is harmless. The replica carries RRET between its emitters and the sense tap, which gives it five times the core's DC emitter return. The design is explained in doc/design_review.rst and doc/design_notes.rst, and the crossings of the ranges in doc/crossings.rst.
 
 ## Results
@@ -44,7 +46,7 @@ Every figure below comes from `signoff run signoff/finebias_lna.toml` at the fiv
 
 With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. A fixed-code transient of the -20 dBm tone with a 4 ps limit, run once outside CI at fast_cold and code 30, read Q2's peak as 1.383 V against the bench's 1.382 V.
 
-The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb ahead of it in scikit-rf; a two-tone run of the core for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0003 dB at every corner. Its IIP3 misses the stretch row's -12 dBm at tt by 0.07 dB and at fast_cold by 1.8 dB. A two-tone transient of the whole LNA at tt (`make two-tone`, outside CI) reads -12.21 dBm against the model's -12.07 dBm. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
+The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb ahead of it in scikit-rf; a two-tone run of the core for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0003 dB at every corner. Its IIP3 misses the stretch row's -12 dBm at tt by 0.07 dB, at slow_cold by 0.17 dB and at fast_cold by 1.83 dB, and meets it at both hot corners. A two-tone transient of the whole LNA at tt (`make two-tone`, outside CI) reads -12.21 dBm against the model's -12.07 dBm. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
 
 Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. The stock OpenROAD flow (flow/run_flow.sh) routes it with no violation, and its worst slack with a 5% derate is 8.835 ns of setup and 0.127 ns of hold over the slow and fast Liberty corners. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
 
@@ -70,7 +72,7 @@ lna_core is drawn by one Magic Tcl script (layout/lna_core.tcl) over the kit's K
 
 The project needs the tools of this machine kind (ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`), the SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make setup` installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, klayout) and checks for the rest. `make` alone lists the targets, and `make bench BENCH=sp CORNER=slow_hot` runs one bench at one corner.
 
-The main job, the whole LNA at the typical corner with every bench printing its figures:
+The main job, the whole LNA at the typical corner with every bench and the model printing their figures:
 
     make setup typical
 
@@ -78,7 +80,7 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
     make setup test
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI. signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI, which took 13 minutes on a clean clone with an empty HOME. signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
 
 Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (a two-tone transient of the whole LNA at tt) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row) and the SAR's keep decision inverted (caught by the logic bench).
 
