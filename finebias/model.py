@@ -145,11 +145,11 @@ class CoreBlock:
 
 
 def close_emitter(y, cy, y_lead, temperature):
-    """Two-port left when the emitter lead admittance y_lead closes port 3.
+    """Two-port left when the emitter admittance y_lead (Le and the routes) closes port 3.
 
     With V3 = -(Y31 V1 + Y32 V2 + i3 - iL) / (Y33 + YL), the admittance becomes
     Y' = Y[:2,:2] - Y[:2,2] Y[2,:2] / (Y33 + YL) and the noise currents
-    i' = i[:2] - Y[:2,2] (i3 - iL) / (Y33 + YL), where iL is the lead's own 4kT Re(YL).
+    i' = i[:2] - Y[:2,2] (i3 - iL) / (Y33 + YL), where iL is the 4kT Re(YL) noise of Le itself.
     """
     y = np.asarray(y, dtype=complex)
     if y.ndim == 2:

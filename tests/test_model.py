@@ -84,7 +84,7 @@ def test_matched_pad_at_temperature():
     assert pad.nf(50.0)[0].real == pytest.approx(1 + (loss - 1) * temperature / model.T0, rel=1e-4)
 
 
-# Emitter lead closing a three-port
+# Le closing the emitter port of a three-port
 
 def nodal_three_port(r1=20.0, r2=30.0, r3=10.0):
     """Y of the same network by nodal analysis, ports 1 and 2 to ground, port 3 between a and b."""
