@@ -94,28 +94,25 @@ def limit_text(bound):
 
 
 def read_values(path):
-    """Per row: corner values, and per corner the list of sample values."""
+    """Per row and corner, the values of values.csv; mismatch statistics are left out."""
     path = Path(path)
     if not path.exists():
         raise TableError(f"{path} is missing: run the sign-off first")
-    plain, samples = {}, {}
+    plain = {}
     with path.open() as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path} has no row, where and value columns")
         for record in reader:
             where = record["where"]
-            corner = re.split(r"[\s/]", where)[0]
-            corner = re.sub(r"_sample_?\d+$", "", corner)
+            if "sample" in where:
+                continue
             try:
                 value = float(record["value"])
             except ValueError:
                 continue
-            if re.search(r"sample", where):
-                samples.setdefault(record["row"], {}).setdefault(corner, []).append(value)
-            else:
-                plain.setdefault(record["row"], {}).setdefault(corner, []).append(value)
-    return plain, samples
+            plain.setdefault(record["row"], {}).setdefault(where.split()[0], []).append(value)
+    return plain
 
 
 def worst(values, bound):
@@ -149,7 +146,7 @@ def list_table(title, header, rows):
 
 
 def results_table(values_path):
-    plain, _ = read_values(values_path)
+    plain = read_values(values_path)
     bounds = limits()
     rows = []
     for name, words, source, digits in RESULT_ROWS:

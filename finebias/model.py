@@ -51,34 +51,29 @@ def chain_network(f, abcd, noise=None):
     return net
 
 
-def series(f, z, temperature=None):
-    """Series impedance z; if a temperature is given it makes 4kT Re(z) of noise voltage."""
+def element(f, value, row, column, temperature=None):
+    """A one-element two-port: a series impedance at (0, 1) or a shunt admittance at (1, 0) of the
+    chain matrix. If a temperature is given the element makes 4kT Re(value) of noise, a voltage in
+    series or a current in shunt."""
     f = np.atleast_1d(f)
-    z = np.broadcast_to(np.asarray(z, dtype=complex), f.shape)
+    value = np.broadcast_to(np.asarray(value, dtype=complex), f.shape)
     abcd = np.zeros((f.size, 2, 2), dtype=complex)
     abcd[:, 0, 0] = 1
-    abcd[:, 0, 1] = z
     abcd[:, 1, 1] = 1
+    abcd[:, row, column] = value
     noise = None
     if temperature is not None:
         noise = np.zeros_like(abcd)
-        noise[:, 0, 0] = 4 * BOLTZMANN * temperature * z.real
+        noise[:, row, row] = 4 * BOLTZMANN * temperature * value.real
     return chain_network(f, abcd, noise)
+
+
+def series(f, z, temperature=None):
+    return element(f, z, 0, 1, temperature)
 
 
 def shunt(f, y, temperature=None):
-    """Shunt admittance y; if a temperature is given it makes 4kT Re(y) of noise current."""
-    f = np.atleast_1d(f)
-    y = np.broadcast_to(np.asarray(y, dtype=complex), f.shape)
-    abcd = np.zeros((f.size, 2, 2), dtype=complex)
-    abcd[:, 0, 0] = 1
-    abcd[:, 1, 0] = y
-    abcd[:, 1, 1] = 1
-    noise = None
-    if temperature is not None:
-        noise = np.zeros_like(abcd)
-        noise[:, 1, 1] = 4 * BOLTZMANN * temperature * y.real
-    return chain_network(f, abcd, noise)
+    return element(f, y, 1, 0, temperature)
 
 
 def q10_impedance(f, inductance, q=Q_INDUCTOR, f_q=F_RF):

@@ -109,16 +109,26 @@ def set_code(variable):
 LOGIC_HIGH = "\n".join(["op", "let high = v(vdd_logic)", 'set logic_high = "$&high"'])
 
 
-def code_transfer_deck(header, netlist, passives, loads):
-    return f"""model: code transfer of the bias path
+def preamble(title, header, netlist, passives, loads, le_emitter=True):
+    """Title, corner, cells, the top level's parameters and the blocks of every block deck."""
+    return f"""model: {title}
 .include {header}
 .include {netlist}
 {parameters(passives)}
-{blocks(loads)}
-xlb rf_in base_in ind_q10 l={{lb}}
+{blocks(loads, le_emitter)}"""
+
+
+# Input through Lb from 50 ohm and the output into 50 ohm, for the DC decks
+TERMINATIONS = """xlb rf_in base_in ind_q10 l={lb}
 rsource rf_in 0 50
-rload rf_out 0 50
-.save @q.xcore.xq2.qnpn13g2[ie] v(sense) v(ref) i(vdac) v(vdd_logic)
+rload rf_out 0 50"""
+
+
+def code_transfer_deck(header, netlist, passives, loads):
+    head = preamble("code transfer of the bias path", header, netlist, passives, loads)
+    return f"""{head}
+{TERMINATIONS}
+.save @q.xcore.xq2.qnpn13g2[ie] v(sense) v(ref) v(vdd_logic)
 .control
 set num_threads=1
 {LOGIC_HIGH}
@@ -129,11 +139,9 @@ repeat {CODES}
   let core = -@q.xcore.xq2.qnpn13g2[ie]
   let sense = v(sense)
   let ref = v(ref)
-  let dac = i(vdac)
   echo "core_$code = $&core"
   echo "sense_$code = $&sense"
   echo "ref_$code = $&ref"
-  echo "dac_$code = $&dac"
   let next = $code + 1
   set code = "$&next"
 end
@@ -159,11 +167,9 @@ PORT_FEED = 1e-3
 
 
 def core_deck(header, netlist, passives, loads, code):
-    return f"""model: three-port of lna_core with lna_load at code {code}
-.include {header}
-.include {netlist}
-{parameters(passives)}
-{blocks(loads, le_emitter=False)}
+    head = preamble(f"three-port of lna_core with lna_load at code {code}", header, netlist, passives, loads,
+                    le_emitter=False)
+    return f"""{head}
 vport1 base_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 vport3 port3 degen dc 0 ac 0 portnum 3 z0 50
@@ -200,11 +206,9 @@ noise v(rf_out) vs lin 1 {model.F_RF:g} {model.F_RF:g}
 let in2 = inoise_spectrum^2
 echo "inoise2_{index} = $&in2"
 """)
-    return f"""model: noise parameters of the core two-port at code {code}
-.include {header}
-.include {netlist}
-{parameters(passives)}
-{blocks(loads, le_emitter=False)}
+    head = preamble(f"noise parameters of the core two-port at code {code}", header, netlist, passives, loads,
+                    le_emitter=False)
+    return f"""{head}
 vshort emit degen 0
 vs src 0 dc 0 ac 1
 rs src s1 50 noisy=0
@@ -229,11 +233,8 @@ def two_tone_deck(header, netlist, passives, loads, code):
     amplitude = math.sqrt(8 * model.Z0 * 10 ** (TONE_DBM / 10) * 1e-3)
     settle = 10e-9
     window = 1 / TONE_SPACING
-    return f"""model: two-tone run of the core with its load at code {code}
-.include {header}
-.include {netlist}
-{parameters(passives)}
-{blocks(loads)}
+    head = preamble(f"two-tone run of the core with its load at code {code}", header, netlist, passives, loads)
+    return f"""{head}
 xlb rf_in base_in ind_q10 l={{lb}}
 cw_rf_in rf_in 0 {passives.rf_in_load:g}
 vtone1 tone1 0 dc 0 sin(0 {amplitude:.6g} {f1:g})
@@ -277,14 +278,9 @@ set instant = "$&when{index}"
 meas tran split{index} find difference{index} at=$instant
 echo "latch_split_{index} = $&split{index}"
 """)
-    return f"""model: bias path and latch with mismatch
-.include {header}
-.include {netlist}
-{parameters(passives)}
-{blocks(loads)}
-xlb rf_in base_in ind_q10 l={{lb}}
-rsource rf_in 0 50
-rload rf_out 0 50
+    head = preamble("bias path and latch with mismatch", header, netlist, passives, loads)
+    return f"""{head}
+{TERMINATIONS}
 vclk clk_src 0 pulse(0 {{vdd_logic}} 20n 0.2n 0.2n 40n 100n)
 rclk clk_src clk 100
 {chr(10).join(latches)}
@@ -367,7 +363,7 @@ def feed_admittance(f, passives):
 
 def code_transfer(figures):
     arrays = {}
-    for name in ("core", "sense", "ref", "dac"):
+    for name in ("core", "sense", "ref"):
         arrays[name] = np.array(finite(figures, *[f"{name}_{code}" for code in range(CODES)]))
     return arrays
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import FIGURE
+from .spice import figures_in
 
 SWEEP_COLUMNS = ["vdd", "temp", "model_code", "nf_model_db", "nf_transistors_db", "nf_error_db", "s21_db",
                  "s11_db", "k_min", "iip3_dbm", "iip3_core_run_dbm"]
@@ -24,15 +24,7 @@ class RecordError(RuntimeError):
 
 
 def figures_of(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return values
+    return figures_in(Path(log).read_text())
 
 
 def runs(folder, bench):

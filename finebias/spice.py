@@ -66,8 +66,13 @@ def run(deck, folder, name, timeout=600):
     fatal = fatal_lines(log)
     if result.returncode != 0 or fatal:
         raise SimulationError(f"{path} failed: " + ("; ".join(fatal[:3]) or f"exit {result.returncode}"))
+    return figures_in(log)
+
+
+def figures_in(text):
+    """The 'name = number' lines of a log, as a dictionary."""
     figures = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             try:

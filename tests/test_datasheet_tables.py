@@ -32,9 +32,9 @@ def test_sample_missing_a_figure_fails(tmp_path):
 
 
 def test_corner_values_are_kept_apart():
-    plain, samples = datasheet_tables.read_values(CASE)
+    plain = datasheet_tables.read_values(CASE)
     assert plain["s21_band"] == {"tt": [15.49], "slow_hot": [14.24]}
-    assert samples["core_current_mismatch"] == {"tt": [-0.2, 0.4]}
+    assert "core_current_mismatch" not in plain
     assert plain["vce_op"] == {"tt": [1.02, 1.19]}
 
 
