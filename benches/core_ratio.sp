@@ -6,7 +6,7 @@ vcc vcc 0 {vdd}
 ibias 0 ibias 0.5m
 iref 0 iref 100u
 rsource in 0 50
-xle emit degen ind_q10 l=0.12n
+xle emit degen ind_q10 l=0.09n
 vout load out 0
 rload vcc load 100
 

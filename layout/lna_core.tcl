@@ -260,7 +260,7 @@ foreach half [list $plate0 $top_plate0] {
 }
 pin degen m7 0 [expr {$center - 8.0}] $band_right [expr {$center + 8.0}]
 
-# Supply decap along the top
+# Supply decap along the top; its TopMetal2 strap is vcc_decap, fed from vcc through R_damp
 set vcc_size [micron [param XCVCC w]]
 for {set index 0} {$index < [param XCVCC m]} {incr index} {
     set x [expr {$plate0 + ($index % 4) * $vcc_pitch}]
@@ -633,7 +633,7 @@ lappend placed XCCASC
 set casc_right [expr {$casc_x + [param XCCASC m] * $casc_pitch - 1.2}]
 strap casc [expr {$casc_x + 0.5}] [expr {$casc_y + 0.5}] [expr {$casc_right - 0.5}] [expr {$casc_y + $casc_size - 0.5}] h
 rect m7 [expr {$casc_right - 18.0}] [expr {$casc_y + 0.5}] [expr {$casc_right - 0.5}] [expr {$casc_y + $casc_size - 0.5}]
-# bottom plates join the upper C_E plates (gnd)
+# bottom plates join the upper C_E plates (vss)
 rect m5 [expr {$casc_x - 0.6}] [expr {$casc_y + $casc_size}] [expr {$casc_right + 0.6}] [expr {$top_plate0}]
 
 set q2_x [expr {$column_left + 9.0}]
@@ -727,14 +727,37 @@ rect m3 [expr {$cbase_lane - 0.4}] [expr {$cbase_y}] [expr {$cbase_lane + 0.4}] 
 rect m3 [expr {$cbase_x}] [expr {$cbase_y}] [expr {$cbase_lane + 0.4}] [expr {$cbase_y + 2.5}]
 stack 3 4 [expr {$cbase_lane - 0.4}] [expr {$divider - 1.0}] [expr {$cbase_lane + 0.4}] [expr {$divider + 1.0}]
 
-# vcc: R_top's upper head to the supply decap strap and the pin
+# vcc: R_top's upper head to the pin
 lassign [head_top XRTOP $top_x $top_y] x1 y1 x2 y2
 set vcc_y [expr {$vcc_plate0 + 1.0}]
+set vcc_left [expr {$x2 + 1.0}]
 stack 1 4 $x1 $y1 $x2 [expr {$y2 + 1.7}]
 rect m4 $x1 $y1 $x2 [expr {$vcc_y + 3.0}]
-stack 4 7 [expr {$x1 - 1.0}] $vcc_y [expr {$x2 + 1.0}] [expr {$vcc_y + 3.0}]
-rect m7 [expr {$plate0 + 4 * $vcc_pitch - 3.0}] $vcc_y [expr {$x2 + 1.0}] [expr {$vcc_y + 6.0}]
-pin vcc m7 [expr {$x2 + 1.0}] $vcc_y [expr {$width - 2.0}] [expr {$vcc_y + 6.0}]
+stack 4 7 [expr {$x1 - 1.0}] $vcc_y $vcc_left [expr {$vcc_y + 3.0}]
+pin vcc m7 $vcc_left $vcc_y [expr {$width - 2.0}] [expr {$vcc_y + 6.0}]
+
+# R_damp beside the supply decap, in series with it: its lower head stands on the vcc pin and its upper
+# head joins the decap strap (vcc_decap) on a TopMetal2 bar. Each head is stacked to Metal5 over its
+# whole width and 8 um out, and on to TopMetal2 beyond 2 um, so the two TopMetal2 ends stay 5 um apart
+# (TM2.bR). Magic sets Via1 5 nm inside its box, so each stack stands inside its own Metal1 (V1.c, V1.c1).
+set damp_x [expr {$column_left + 1.0}]
+set damp_y [expr {$vcc_y + 14.0}]
+set reach 8.0
+if {$damp_x + [res_width XRDAMP] > $width - 4.0} {
+    error "R_damp is wider than the right column"
+}
+place XRDAMP $damp_x $damp_y
+lassign [head_bottom XRDAMP $damp_x $damp_y] x1 y1 x2 y2
+rect m1 $x1 [expr {$y1 - $reach}] $x2 $y2
+stack 1 5 [expr {$x1 + 0.1}] [expr {$y1 - $reach + 0.05}] [expr {$x2 - 0.1}] [expr {$y2 - 0.03}]
+stack 5 7 [expr {$x1 + 0.1}] [expr {$y1 - $reach + 0.05}] [expr {$x2 - 0.1}] [expr {$y1 - 2.0}]
+rect m7 $x1 $vcc_y [expr {max($x2, $vcc_left)}] [expr {$y1 - 2.0}]
+lassign [head_top XRDAMP $damp_x $damp_y] x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 [expr {$y2 + $reach}]
+stack 1 5 [expr {$x1 + 0.1}] [expr {$y1 + 0.03}] [expr {$x2 - 0.1}] [expr {$y2 + $reach - 0.05}]
+stack 5 7 [expr {$x1 + 0.1}] [expr {$y2 + 2.0}] [expr {$x2 - 0.1}] [expr {$y2 + $reach - 0.05}]
+rect m7 [expr {$vcc_right - 18.0}] [expr {$y2 + 2.0}] $x2 [expr {$y2 + 22.0}]
+netlabel vcc_decap m7 [expr {$vcc_right - 18.0}] [expr {$y2 + 2.0}] $x2 [expr {$y2 + 22.0}]
 
 # Stack diodes: QD1 above R_bot's foot, QD2 above QD1
 set diode_x [expr {$bottom_x + 11.0}]
@@ -770,7 +793,7 @@ rect via1 $tie_x [expr {$diode2_y - 0.7}] [expr {$tie_x + 2.0}] [expr {$diode2_y
 
 # Both C_E halves share their Metal5 on the right; the ground pin sits on the left just under emit
 rect m5 [expr {$ce_right - 5.4}] [expr {$middle_bottom - 3.0}] $ce_right [expr {$middle_top + 3.5}]
-pin gnd m5 2.0 [expr {$middle_bottom - 10.0}] 6.2 [expr {$emit_pin_low - 0.6}]
+pin vss m5 2.0 [expr {$middle_bottom - 10.0}] 6.2 [expr {$emit_pin_low - 0.6}]
 # The upper half returns past the emit pin on a wide Metal1 strip
 stack 1 5 2.0 [expr {$emit_high + 0.6}] 5.4 [expr {$middle_top + 3.0}]
 rect m5 2.0 [expr {$emit_high + 0.6}] 6.2 [expr {$middle_top + 3.0}]

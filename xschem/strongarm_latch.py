@@ -19,13 +19,13 @@ LATCH_W = 2
 LATCH_L = 0.5
 
 sch = Schematic("strongarm_latch",
-                [("vdd_logic", "inout"), ("gnd", "inout"), ("clk", "in"),
+                [("vdd_logic", "inout"), ("vss", "inout"), ("clk", "in"),
                  ("inp", "in"), ("inn", "in"), ("comp", "out")],
                 generator="xschem/strongarm_latch.py")
 
 
 def mos(kind, name, drain, gate, source, w, l, ng=1, note=""):
-    symbol, model, body = {"n": (LV_NMOS, "sg13_lv_nmos", "gnd"),
+    symbol, model, body = {"n": (LV_NMOS, "sg13_lv_nmos", "vss"),
                            "p": (LV_PMOS, "sg13_lv_pmos", "vdd_logic")}[kind]
     finger = w / ng
     area = finger * DIFFUSION * ng
@@ -37,14 +37,14 @@ def mos(kind, name, drain, gate, source, w, l, ng=1, note=""):
 
 
 def inverter(name, output, input, wn, wp, note=""):
-    mos("n", f"MN{name}", output, input, "gnd", wn, 0.13, note=note)
+    mos("n", f"MN{name}", output, input, "vss", wn, 0.13, note=note)
     mos("p", f"MP{name}", output, input, "vdd_logic", wp, 0.13, note=note)
 
 
 def nor2(name, output, outer, inner, wn, wp, note=""):
     # outer input on the supply side of the PMOS stack, so both latch outputs see the same load
-    mos("n", f"MN{name}a", output, outer, "gnd", wn, 0.13, note=note)
-    mos("n", f"MN{name}b", output, inner, "gnd", wn, 0.13, note=note)
+    mos("n", f"MN{name}a", output, outer, "vss", wn, 0.13, note=note)
+    mos("n", f"MN{name}b", output, inner, "vss", wn, 0.13, note=note)
     mos("p", f"MP{name}a", f"{name}_stack", outer, "vdd_logic", wp, 0.13, note=note)
     mos("p", f"MP{name}b", output, inner, f"{name}_stack", wp, 0.13, note=note)
 
@@ -52,8 +52,8 @@ def nor2(name, output, outer, inner, wn, wp, note=""):
 sch.group("Input filters")
 for side in ("inp", "inn"):
     sch.device("sg13g2_pr/rppd.sym", f"R{side}", {"P": side, "M": f"{side}_f"},
-               note="filter 1 kohm", model="rppd", w="1u", l="3.62u", b=0, m=1, body="gnd", spiceprefix="X")
-    sch.device("sg13g2_pr/cap_cmim.sym", f"C{side}", {"c0": f"{side}_f", "c1": "gnd"},
+               note="filter 1 kohm", model="rppd", w="1u", l="3.62u", b=0, m=1, body="vss", spiceprefix="X")
+    sch.device("sg13g2_pr/cap_cmim.sym", f"C{side}", {"c0": f"{side}_f", "c1": "vss"},
                note="filter 5 pF, kickback to common mode", model="cap_cmim", w="57.7u", l="57.7u", m=1,
                spiceprefix="X")
 
@@ -63,7 +63,7 @@ sch.group("Clock and tail gate")
 inverter("clk", "clkb", "clk", 2, 4, note="drives reset gates")
 inverter("clkd", "clkd", "clkb", 0.5, 1, note="tail delay")
 mos("n", "MNtailba", "tailb", "clk", "tail_stack", 1, 0.13, note="tail gate NAND")
-mos("n", "MNtailbb", "tail_stack", "clkd", "gnd", 1, 0.13, note="tail gate NAND")
+mos("n", "MNtailbb", "tail_stack", "clkd", "vss", 1, 0.13, note="tail gate NAND")
 mos("p", "MPtailba", "tailb", "clk", "vdd_logic", 1, 0.13, note="tail gate NAND")
 mos("p", "MPtailbb", "tailb", "clkd", "vdd_logic", 1, 0.13, note="tail gate NAND")
 
@@ -75,14 +75,14 @@ for unit in range(PAIR_UNITS):
         mos("p", f"MP{side}{unit}", drain, f"{side}_f", "tail", PAIR_W, PAIR_L,
             note="offset: 20 um2 per side in 4 units")
 for node in ("fp", "fn"):
-    mos("n", f"MNrst{node}", node, "clkb", "gnd", 4, 0.13, note="fast reset, ends latch crowbar")
+    mos("n", f"MNrst{node}", node, "clkb", "vss", 4, 0.13, note="fast reset, ends latch crowbar")
 
 # The StrongARM latch is driven by fp and fn rather than by the inputs. At 0.2 V input
 # common mode the pair alone leaves no headroom for the latch, and the latch mismatch
 # then reached the input almost unattenuated.
 sch.group("StrongARM latch")
-mos("n", "MNfp", "yn", "fp", "gnd", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
-mos("n", "MNfn", "yp", "fn", "gnd", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
+mos("n", "MNfp", "yn", "fp", "vss", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
+mos("n", "MNfn", "yp", "fn", "vss", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
 mos("n", "MNlatp", "op", "on", "yp", LATCH_W, LATCH_L, note="latch nmos")
 mos("n", "MNlatn", "on", "op", "yn", LATCH_W, LATCH_L, note="latch nmos")
 mos("p", "MPlatp", "op", "on", "vdd_logic", LATCH_W, LATCH_L, note="latch pmos")

@@ -6,7 +6,7 @@ S {}
 E {}
 T {strongarm_latch: written by xschem/strongarm_latch.py, do not edit by hand} 0 -120 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd_logic}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=inp}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=inn}
@@ -75,23 +75,23 @@ T {NOR SR latch} 1780 1944 0 0 0.25 0.25 {}
 T {NOR SR latch} 2060 1944 0 0 0.25 0.25 {}
 T {drives 10 fF} 2340 1944 0 0 0.25 0.25 {}
 T {drives 10 fF} 2620 1944 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 120 142 0 0 {name=Rinp model=rppd w=1u l=3.62u b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 142 0 0 {name=Rinp model=rppd w=1u l=3.62u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 120 112 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 120 172 0 0 {name=l2 lab=inp_f}
 C {sg13g2_pr/cap_cmim.sym} 400 142 0 0 {name=Cinp model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 112 0 0 {name=l3 lab=inp_f}
-C {lab_pin.sym} 400 172 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 784 142 0 0 {name=Rinn model=rppd w=1u l=3.62u b=0 m=1 body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 172 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 784 142 0 0 {name=Rinn model=rppd w=1u l=3.62u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 784 112 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} 784 172 0 0 {name=l6 lab=inn_f}
 C {sg13g2_pr/cap_cmim.sym} 1064 142 0 0 {name=Cinn model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1064 112 0 0 {name=l7 lab=inn_f}
-C {lab_pin.sym} 1064 172 0 0 {name=l8 lab=gnd}
+C {lab_pin.sym} 1064 172 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 424 0 0 {name=MNclk model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 140 394 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 100 424 0 0 {name=l10 lab=clk}
-C {lab_pin.sym} 140 454 0 0 {name=l11 lab=gnd}
-C {lab_pin.sym} 140 424 0 1 {name=l12 lab=gnd}
+C {lab_pin.sym} 140 454 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 140 424 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 424 0 0 {name=MPclk model=sg13_lv_pmos w=4u l=0.13u ng=1 m=1 spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 454 0 0 {name=l13 lab=clkb}
 C {lab_pin.sym} 380 424 0 0 {name=l14 lab=clk}
@@ -100,8 +100,8 @@ C {lab_pin.sym} 420 424 0 1 {name=l16 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 424 0 0 {name=MNclkd model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 700 394 0 0 {name=l17 lab=clkd}
 C {lab_pin.sym} 660 424 0 0 {name=l18 lab=clkb}
-C {lab_pin.sym} 700 454 0 0 {name=l19 lab=gnd}
-C {lab_pin.sym} 700 424 0 1 {name=l20 lab=gnd}
+C {lab_pin.sym} 700 454 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 700 424 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 424 0 0 {name=MPclkd model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 980 454 0 0 {name=l21 lab=clkd}
 C {lab_pin.sym} 940 424 0 0 {name=l22 lab=clkb}
@@ -111,12 +111,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1240 424 0 0 {name=MNtailba model=sg13_lv_nmos w=
 C {lab_pin.sym} 1260 394 0 0 {name=l25 lab=tailb}
 C {lab_pin.sym} 1220 424 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} 1260 454 0 0 {name=l27 lab=tail_stack}
-C {lab_pin.sym} 1260 424 0 1 {name=l28 lab=gnd}
+C {lab_pin.sym} 1260 424 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 424 0 0 {name=MNtailbb model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1540 394 0 0 {name=l29 lab=tail_stack}
 C {lab_pin.sym} 1500 424 0 0 {name=l30 lab=clkd}
-C {lab_pin.sym} 1540 454 0 0 {name=l31 lab=gnd}
-C {lab_pin.sym} 1540 424 0 1 {name=l32 lab=gnd}
+C {lab_pin.sym} 1540 454 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1540 424 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 424 0 0 {name=MPtailba model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 454 0 0 {name=l33 lab=tailb}
 C {lab_pin.sym} 1780 424 0 0 {name=l34 lab=clk}
@@ -175,33 +175,33 @@ C {lab_pin.sym} 3121 706 0 1 {name=l76 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3472 706 0 0 {name=MNrstfp model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 3492 676 0 0 {name=l77 lab=fp}
 C {lab_pin.sym} 3452 706 0 0 {name=l78 lab=clkb}
-C {lab_pin.sym} 3492 736 0 0 {name=l79 lab=gnd}
-C {lab_pin.sym} 3492 706 0 1 {name=l80 lab=gnd}
+C {lab_pin.sym} 3492 736 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 3492 706 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3817 706 0 0 {name=MNrstfn model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 3837 676 0 0 {name=l81 lab=fn}
 C {lab_pin.sym} 3797 706 0 0 {name=l82 lab=clkb}
-C {lab_pin.sym} 3837 736 0 0 {name=l83 lab=gnd}
-C {lab_pin.sym} 3837 706 0 1 {name=l84 lab=gnd}
+C {lab_pin.sym} 3837 736 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 3837 706 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 988 0 0 {name=MNfp model=sg13_lv_nmos w=8u l=1u ng=1 m=1 spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 140 958 0 0 {name=l85 lab=yn}
 C {lab_pin.sym} 100 988 0 0 {name=l86 lab=fp}
-C {lab_pin.sym} 140 1018 0 0 {name=l87 lab=gnd}
-C {lab_pin.sym} 140 988 0 1 {name=l88 lab=gnd}
+C {lab_pin.sym} 140 1018 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 140 988 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 484.5 988 0 0 {name=MNfn model=sg13_lv_nmos w=8u l=1u ng=1 m=1 spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 504.5 958 0 0 {name=l89 lab=yp}
 C {lab_pin.sym} 464.5 988 0 0 {name=l90 lab=fn}
-C {lab_pin.sym} 504.5 1018 0 0 {name=l91 lab=gnd}
-C {lab_pin.sym} 504.5 988 0 1 {name=l92 lab=gnd}
+C {lab_pin.sym} 504.5 1018 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 504.5 988 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 849 988 0 0 {name=MNlatp model=sg13_lv_nmos w=2u l=0.5u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 869 958 0 0 {name=l93 lab=op}
 C {lab_pin.sym} 829 988 0 0 {name=l94 lab=on}
 C {lab_pin.sym} 869 1018 0 0 {name=l95 lab=yp}
-C {lab_pin.sym} 869 988 0 1 {name=l96 lab=gnd}
+C {lab_pin.sym} 869 988 0 1 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1129 988 0 0 {name=MNlatn model=sg13_lv_nmos w=2u l=0.5u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1149 958 0 0 {name=l97 lab=on}
 C {lab_pin.sym} 1109 988 0 0 {name=l98 lab=op}
 C {lab_pin.sym} 1149 1018 0 0 {name=l99 lab=yn}
-C {lab_pin.sym} 1149 988 0 1 {name=l100 lab=gnd}
+C {lab_pin.sym} 1149 988 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1409 988 0 0 {name=MPlatp model=sg13_lv_pmos w=2u l=0.5u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1429 1018 0 0 {name=l101 lab=op}
 C {lab_pin.sym} 1389 988 0 0 {name=l102 lab=on}
@@ -235,8 +235,8 @@ C {lab_pin.sym} 1292 1180 0 1 {name=l124 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 1462 0 0 {name=MNdp model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 140 1432 0 0 {name=l125 lab=dp}
 C {lab_pin.sym} 100 1462 0 0 {name=l126 lab=op}
-C {lab_pin.sym} 140 1492 0 0 {name=l127 lab=gnd}
-C {lab_pin.sym} 140 1462 0 1 {name=l128 lab=gnd}
+C {lab_pin.sym} 140 1492 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 140 1462 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 413 1462 0 0 {name=MPdp model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 433 1492 0 0 {name=l129 lab=dp}
 C {lab_pin.sym} 393 1462 0 0 {name=l130 lab=op}
@@ -245,8 +245,8 @@ C {lab_pin.sym} 433 1462 0 1 {name=l132 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 706 1462 0 0 {name=MNdn model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 726 1432 0 0 {name=l133 lab=dn}
 C {lab_pin.sym} 686 1462 0 0 {name=l134 lab=on}
-C {lab_pin.sym} 726 1492 0 0 {name=l135 lab=gnd}
-C {lab_pin.sym} 726 1462 0 1 {name=l136 lab=gnd}
+C {lab_pin.sym} 726 1492 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 726 1462 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 999 1462 0 0 {name=MPdn model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1019 1492 0 0 {name=l137 lab=dn}
 C {lab_pin.sym} 979 1462 0 0 {name=l138 lab=on}
@@ -255,13 +255,13 @@ C {lab_pin.sym} 1019 1462 0 1 {name=l140 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 1744 0 0 {name=MNidlepa model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 140 1714 0 0 {name=l141 lab=idle}
 C {lab_pin.sym} 100 1744 0 0 {name=l142 lab=dp}
-C {lab_pin.sym} 140 1774 0 0 {name=l143 lab=gnd}
-C {lab_pin.sym} 140 1744 0 1 {name=l144 lab=gnd}
+C {lab_pin.sym} 140 1774 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 140 1744 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 478 1744 0 0 {name=MNidlepb model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 498 1714 0 0 {name=l145 lab=idle}
 C {lab_pin.sym} 458 1744 0 0 {name=l146 lab=dn}
-C {lab_pin.sym} 498 1774 0 0 {name=l147 lab=gnd}
-C {lab_pin.sym} 498 1744 0 1 {name=l148 lab=gnd}
+C {lab_pin.sym} 498 1774 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 498 1744 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 836 1744 0 0 {name=MPidlepa model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 856 1774 0 0 {name=l149 lab=idlep_stack}
 C {lab_pin.sym} 816 1744 0 0 {name=l150 lab=dp}
@@ -275,13 +275,13 @@ C {lab_pin.sym} 1214 1744 0 1 {name=l156 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1552 1744 0 0 {name=MNidlena model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1572 1714 0 0 {name=l157 lab=idle}
 C {lab_pin.sym} 1532 1744 0 0 {name=l158 lab=dn}
-C {lab_pin.sym} 1572 1774 0 0 {name=l159 lab=gnd}
-C {lab_pin.sym} 1572 1744 0 1 {name=l160 lab=gnd}
+C {lab_pin.sym} 1572 1774 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1572 1744 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1910 1744 0 0 {name=MNidlenb model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1930 1714 0 0 {name=l161 lab=idle}
 C {lab_pin.sym} 1890 1744 0 0 {name=l162 lab=dp}
-C {lab_pin.sym} 1930 1774 0 0 {name=l163 lab=gnd}
-C {lab_pin.sym} 1930 1744 0 1 {name=l164 lab=gnd}
+C {lab_pin.sym} 1930 1774 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 1930 1744 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2268 1744 0 0 {name=MPidlena model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2288 1774 0 0 {name=l165 lab=idlen_stack}
 C {lab_pin.sym} 2248 1744 0 0 {name=l166 lab=dn}
@@ -305,13 +305,13 @@ C {lab_pin.sym} 3329.5 1744 0 1 {name=l180 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 2026 0 0 {name=MNseta model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 140 1996 0 0 {name=l181 lab=qn}
 C {lab_pin.sym} 100 2026 0 0 {name=l182 lab=dp}
-C {lab_pin.sym} 140 2056 0 0 {name=l183 lab=gnd}
-C {lab_pin.sym} 140 2026 0 1 {name=l184 lab=gnd}
+C {lab_pin.sym} 140 2056 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 140 2026 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2026 0 0 {name=MNsetb model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 1996 0 0 {name=l185 lab=qn}
 C {lab_pin.sym} 380 2026 0 0 {name=l186 lab=q}
-C {lab_pin.sym} 420 2056 0 0 {name=l187 lab=gnd}
-C {lab_pin.sym} 420 2026 0 1 {name=l188 lab=gnd}
+C {lab_pin.sym} 420 2056 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 420 2026 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2026 0 0 {name=MPseta model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 700 2056 0 0 {name=l189 lab=set_stack}
 C {lab_pin.sym} 660 2026 0 0 {name=l190 lab=dp}
@@ -325,13 +325,13 @@ C {lab_pin.sym} 980 2026 0 1 {name=l196 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2026 0 0 {name=MNclra model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1260 1996 0 0 {name=l197 lab=q}
 C {lab_pin.sym} 1220 2026 0 0 {name=l198 lab=dn}
-C {lab_pin.sym} 1260 2056 0 0 {name=l199 lab=gnd}
-C {lab_pin.sym} 1260 2026 0 1 {name=l200 lab=gnd}
+C {lab_pin.sym} 1260 2056 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 1260 2026 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2026 0 0 {name=MNclrb model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1540 1996 0 0 {name=l201 lab=q}
 C {lab_pin.sym} 1500 2026 0 0 {name=l202 lab=qn}
-C {lab_pin.sym} 1540 2056 0 0 {name=l203 lab=gnd}
-C {lab_pin.sym} 1540 2026 0 1 {name=l204 lab=gnd}
+C {lab_pin.sym} 1540 2056 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1540 2026 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2026 0 0 {name=MPclra model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 2056 0 0 {name=l205 lab=clr_stack}
 C {lab_pin.sym} 1780 2026 0 0 {name=l206 lab=dn}
@@ -345,8 +345,8 @@ C {lab_pin.sym} 2100 2026 0 1 {name=l212 lab=vdd_logic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2026 0 0 {name=MNout model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2380 1996 0 0 {name=l213 lab=comp}
 C {lab_pin.sym} 2340 2026 0 0 {name=l214 lab=qn}
-C {lab_pin.sym} 2380 2056 0 0 {name=l215 lab=gnd}
-C {lab_pin.sym} 2380 2026 0 1 {name=l216 lab=gnd}
+C {lab_pin.sym} 2380 2056 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 2380 2026 0 1 {name=l216 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 2026 0 0 {name=MPout model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2660 2056 0 0 {name=l217 lab=comp}
 C {lab_pin.sym} 2620 2026 0 0 {name=l218 lab=qn}

@@ -45,7 +45,7 @@ PMOS_INPUT = 20
 
 MOS_FORMAT = '"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"'
 
-ports = [("vcc", "inout"), ("vdd_logic", "inout"), ("gnd", "inout")]
+ports = [("vcc", "inout"), ("vdd_logic", "inout"), ("vss", "inout")]
 ports += [(f"code{bit}", "in") for bit in range(6)]
 ports += [("iref", "in"), ("ref", "inout"), ("iout", "out")]
 sch = Schematic("trim_dac", ports, generator="xschem/trim_dac.py")
@@ -66,7 +66,7 @@ def mos(symbol, name, d, g, s, b, w, l, m, note=""):
 def rppd(name, p, n, ohms, m, note=""):
     length = (ohms - RPPD_HEADS) / RPPD_PER_UM
     sch.device("sg13g2_pr/rppd.sym", name, {"P": p, "M": n}, note=note,
-               model="rppd", w="1u", l=um(length), b=0, m=m, body="gnd", spiceprefix="X")
+               model="rppd", w="1u", l=um(length), b=0, m=m, body="vss", spiceprefix="X")
 
 
 def degeneration(bit, top):
@@ -74,36 +74,36 @@ def degeneration(bit, top):
     segment = R_UNIT / 8
     weight = 2 ** bit
     if weight >= 8:
-        rppd(f"RDEG{bit}", top, "gnd", segment, weight // 8, f"R_unit/{weight}: {weight // 8} x R_unit/8 in parallel")
+        rppd(f"RDEG{bit}", top, "vss", segment, weight // 8, f"R_unit/{weight}: {weight // 8} x R_unit/8 in parallel")
         return
     count = 8 // weight
-    nets = [top] + [f"deg{bit}_{index}" for index in range(1, count)] + ["gnd"]
+    nets = [top] + [f"deg{bit}_{index}" for index in range(1, count)] + ["vss"]
     for index in range(count):
         note = f"R_unit/{weight}: {count} x R_unit/8 in series" if index == 0 else ""
         rppd(f"RDEG{bit}_{index}", nets[index], nets[index + 1], segment, 1, note)
 
 
 sch.group("Reference diode")
-mos("sg13_hv_nmos", "MREF", "iref", "iref", "ref", "gnd", DIODE_W, SINK_L, DIODE_FINGERS,
+mos("sg13_hv_nmos", "MREF", "iref", "iref", "ref", "vss", DIODE_W, SINK_L, DIODE_FINGERS,
     f"I_ref at the sink density, {DIODE_FINGERS} unit fingers")
 
 sch.group("Fixed sink")
-mos("sg13_hv_nmos", "MFIXON", "sum", "vcc", "fix_drain", "gnd", SWITCH_W, SWITCH_L, int(FIXED_UNITS),
+mos("sg13_hv_nmos", "MFIXON", "sum", "vcc", "fix_drain", "vss", SWITCH_W, SWITCH_L, int(FIXED_UNITS),
     "always on, same drop as a steering switch")
-mos("sg13_hv_nmos", "MFIX", "fix_drain", "iref", "fix_source", "gnd", SINK_W, SINK_L, int(FIXED_UNITS),
+mos("sg13_hv_nmos", "MFIX", "fix_drain", "iref", "fix_source", "vss", SINK_W, SINK_L, int(FIXED_UNITS),
     f"fixed {FIXED_UNITS:.2f} LSB for 0.65 I_nom")
-rppd("RFIX", "fix_source", "gnd", R_UNIT / FIXED_UNITS * 8, 8, f"R_unit/{FIXED_UNITS:.2f} as 8 in parallel")
+rppd("RFIX", "fix_source", "vss", R_UNIT / FIXED_UNITS * 8, 8, f"R_unit/{FIXED_UNITS:.2f} as 8 in parallel")
 
 # Every sink conducts at every code, so a code change does not kick the shared gate line.
 sch.group("Binary sinks and steering switches")
 for bit in range(6):
     sch.row()
     weight = 2 ** bit
-    mos("sg13_hv_nmos", f"MSTEER{bit}", "sum", f"steer{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight,
+    mos("sg13_hv_nmos", f"MSTEER{bit}", "sum", f"steer{bit}", f"drain{bit}", "vss", SWITCH_W, SWITCH_L, weight,
         f"steering pair, scaled by {weight}")
-    mos("sg13_hv_nmos", f"MDUMP{bit}", "vcc", f"dump{bit}", f"drain{bit}", "gnd", SWITCH_W, SWITCH_L, weight,
+    mos("sg13_hv_nmos", f"MDUMP{bit}", "vcc", f"dump{bit}", f"drain{bit}", "vss", SWITCH_W, SWITCH_L, weight,
         "dump side, equal to the steering side")
-    mos("sg13_hv_nmos", f"MSINK{bit}", f"drain{bit}", "iref", f"source{bit}", "gnd", SINK_W, SINK_L, weight,
+    mos("sg13_hv_nmos", f"MSINK{bit}", f"drain{bit}", "iref", f"source{bit}", "vss", SINK_W, SINK_L, weight,
         f"{weight} LSB at the diode density")
     degeneration(bit, f"source{bit}")
 
@@ -114,11 +114,11 @@ for bit in range(6):
     sch.row()
     mos("sg13_hv_pmos", f"MINVP{bit}", f"code_bar{bit}", f"code{bit}", "vdd_logic", "vdd_logic",
         INVERTER_PMOS_W, SWITCH_L, 1, "complement at vdd_logic")
-    mos("sg13_hv_nmos", f"MINVN{bit}", f"code_bar{bit}", f"code{bit}", "gnd", "gnd",
+    mos("sg13_hv_nmos", f"MINVN{bit}", f"code_bar{bit}", f"code{bit}", "vss", "vss",
         INVERTER_NMOS_W, SWITCH_L, 1, "complement at vdd_logic")
-    mos("sg13_hv_nmos", f"MPULL{bit}", f"shift_bar{bit}", f"code{bit}", "gnd", "gnd",
+    mos("sg13_hv_nmos", f"MPULL{bit}", f"shift_bar{bit}", f"code{bit}", "vss", "vss",
         SHIFTER_NMOS_W, SWITCH_L, 1, "pull-down wins at 1.08 V")
-    mos("sg13_hv_nmos", f"MPULLBAR{bit}", f"shift{bit}", f"code_bar{bit}", "gnd", "gnd",
+    mos("sg13_hv_nmos", f"MPULLBAR{bit}", f"shift{bit}", f"code_bar{bit}", "vss", "vss",
         SHIFTER_NMOS_W, SWITCH_L, 1, "pull-down wins at 1.08 V")
     mos("sg13_hv_pmos", f"MHOLD{bit}", f"shift_bar{bit}", f"shift{bit}", "vcc", "vcc",
         SHIFTER_PMOS_W, SHIFTER_PMOS_L, 1, "weak cross-coupled load")
@@ -129,11 +129,11 @@ for bit in range(6):
     # switch turns on before the old one turns off and the sink drain never collapses.
     mos("sg13_hv_pmos", f"MSTEERP{bit}", f"steer{bit}", f"shift_bar{bit}", "vcc", "vcc",
         DRIVER_PMOS_W, SWITCH_L, 1, "make-before-break driver")
-    mos("sg13_hv_nmos", f"MSTEERN{bit}", f"steer{bit}", f"shift_bar{bit}", "gnd", "gnd",
+    mos("sg13_hv_nmos", f"MSTEERN{bit}", f"steer{bit}", f"shift_bar{bit}", "vss", "vss",
         DRIVER_NMOS_W, SWITCH_L, 1, "make-before-break driver")
     mos("sg13_hv_pmos", f"MDUMPP{bit}", f"dump{bit}", f"shift{bit}", "vcc", "vcc",
         DRIVER_PMOS_W, SWITCH_L, 1, "make-before-break driver")
-    mos("sg13_hv_nmos", f"MDUMPN{bit}", f"dump{bit}", f"shift{bit}", "gnd", "gnd",
+    mos("sg13_hv_nmos", f"MDUMPN{bit}", f"dump{bit}", f"shift{bit}", "vss", "vss",
         DRIVER_NMOS_W, SWITCH_L, 1, "make-before-break driver")
 
 sch.group("Output mirror")

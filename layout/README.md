@@ -5,7 +5,7 @@ build/xschem/lna_core.spice and writes one GDS per device size from IHP's KLayou
 rppd, rsil, cmim and ptap1). The Tcl script reads the same netlist, places those cells after
 `gds readonly true`, and draws every wire, via, label and port itself. A device that is in the netlist
 but not placed stops the build. Sizes follow the schematic, so a new length of RTOP, RBOT, RRET or
-RHALF needs only `make layout`.
+RHALF, or a new size of RDAMP, needs only `make layout`.
 
 ```
 make layout          # build/gds/lna_core.gds
@@ -34,6 +34,14 @@ C_BIAS below it, and C_VCC runs along the top. A ring of ptap1 ties runs round t
 LU.b asks for every N+ area within 20 um of a tie; our script (`python3 -m finebias.kit_rules`)
 finds the farthest at 2.1 um.
 
+C_VCC's TopMetal2 strap is a net of its own, vcc_decap, fed from vcc through R_damp (rppd, its w and l
+from the netlist), and its bottom plates stay on vss. R_damp stands in the right column 6 um from
+the last C_VCC plate, just above the vcc pin: its lower head is stacked onto the pin and its upper
+head onto a TopMetal2 bar, 20 um wide, that crosses the 7 um to the strap and overlaps its solid end. Each head
+is stacked from Via1 to TopVia2 over its whole 30 um width (1054 cuts of Via1 to Via4, 245 of TopVia1
+and 45 of TopVia2 a head, 0.07 ohm), so R_damp's metal adds about 0.15 ohm and 0.01 nH to the 4.3 ohm
+of its body.
+
 Wide TopMetal2 over the decaps is drawn as stripes of at most 20 um with 5.5 um gaps, because the
 deck asks for slits above 30 um (Slt.c) and 5 um beside wide lines (TM2.bR).
 
@@ -44,7 +52,7 @@ deck asks for slits above 30 um (Slt.c) and 5 um beside wide lines (TM2.bR).
 | in | TopMetal1 | left | y 201 to 211 |
 | degen | TopMetal2 | left | y 179 to 195 |
 | emit | Metal5 | left | y 160.5 to 177.5 |
-| gnd | Metal5 | left | y 131 to 159.9 |
+| vss | Metal5 | left | y 131 to 159.9 |
 | iref | Metal3 | left | y 156.4 to 159.4 |
 | sense | Metal3 | left | y 155.0 to 156.0 |
 | out | TopMetal2 | right | y 177.5 to 181.5 |
@@ -53,7 +61,7 @@ deck asks for slits above 30 um (Slt.c) and 5 um beside wide lines (TM2.bR).
 
 iref sits next to the unit row because it carries the reference current, so its metal adds to
 R_ref. The labelled inner nets are casc, base, cbase, stack1, stack2, rbase and remit, plus
-refchain1 to refchain5.
+refchain1 to refchain5, and vcc_decap.
 
 CB's plates follow the netlist's order (first pin on the top plate). The schematic now puts `in` on
 the top plate; if it is swapped, the script draws the other way round and still passes DRC and LVS.
@@ -61,7 +69,7 @@ the top plate; if it is swapped, the script draws the other way round and still 
 ## Unit resistors
 
 The thirteen units in the row read `D E F E F F E P E F F E D`: E an R_E unit, F an R_ref unit,
-P the R_Erep unit and D a dummy whose heads are shorted to gnd, which LVS drops. The R_ref pairs
+P the R_Erep unit and D a dummy whose heads are shorted to vss, which LVS drops. The R_ref pairs
 (F1 F2) and (F3 F4) stand side by side, so the chain alternates links under the row (Metal1 and
 Metal2 together) and short Metal1 bridges over it, and never crosses an R_E stack. No unit is flipped,
 because LVS permutes the ends of a resistor.
@@ -101,32 +109,83 @@ counted with the resistors, not here.
 | RRET's upper stack Via1 to Via3, 50 cuts each | 0.540 |
 | Metal1 from RRET's foot to R_Erep's head (the sense tap) | 0.062 |
 | Metal total | 0.868 |
-| RRET, rsil w 6 um, l 1.52 um, with its heads as the kit's model gives them | 3.26 |
-| Total to the sense tap | 4.13 |
+| RRET, rsil w 6 um, l 1.04 um, with its heads as the kit's model gives them | 2.70 |
+| Total to the sense tap | 3.57 |
 
-The core's DC return is Le's loss resistor (0.445 ohm for the lumped 0.12 nH at Q 10) and the
-core's metal (0.380 ohm), 0.825 ohm in all, so a 1:5 ratio asks for 4.125 ohm from the replica's
+The core's DC return is Le's loss resistor (0.334 ohm for the lumped 0.09 nH at Q 10) and the
+core's metal (0.380 ohm), 0.714 ohm in all, so a 1:5 ratio asks for 3.57 ohm from the replica's
 emitters to the sense tap. RRET is sized for that with the replica's metal. The extraction is
 capacitance only, so the simulated benches see RRET and Le's loss but not the metal, which puts the
 simulated core current about 0.2% above the drawn part's.
 
 ## Emitter loop inductance
 
-Magic extracts no inductance, so the drawn routes are estimated as flat straps with the partial
-self-inductance L = 0.2 l [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l] nH, with l, w and t in mm. Each
-length runs from the current's centroid to the pin.
+Magic extracts no inductance. The figures below are a hand estimate from the drawn geometry, not an
+extraction: each segment's length, width and layer are read from lna_core.tcl, and the heights from
+the kit's layer stack (libs.tech/klayout/tech/d25/sg13g2_beol.lyd25, the same as its xsect and ITF
+files). Heights above the substrate, bottom to top: Metal1 1.04 to 1.46 um, Metal5 5.09 to 5.58,
+TopMetal1 6.43 to 8.43, TopMetal2 11.23 to 14.23. So TopMetal2 lies 5.65 um above the top of Metal5
+(7.4 um centre to centre) and TopMetal1 0.85 um (2.1 um centre to centre).
 
-| Segment | l (um) | w (um) | t (um) | L (nH) |
-|---|---|---|---|---|
-| emit: Metal5 and TopMetal1 sheet, array to pin | 66 | 19.5 | 2.5 | 0.031 |
-| degen: TopMetal2 pin and band to the centre of one C_E half | 114 | 20 | 3 | 0.065 |
-| degen: TopMetal2 stripes across one C_E half | 122 | 130 | 3 | 0.033 |
-| gnd: Metal5 plate of the lower half to the gnd pin | 130 | 130 | 0.5 | 0.037 |
-| gnd: upper half, its plate and the Metal1 strip past emit | 130 and 40 | 130 and 6.2 | 0.5 | 0.061 |
+Each segment is modelled by what carries its return:
 
-The halves are fed in parallel, which gives 0.031 nH on the emit side, 0.049 nH from degen into C_E
-and 0.023 nH back to gnd, 0.103 nH in all. The top level names them lroute_emit (0.031 nH) and
-lroute_degen (0.072 nH), and the lumped Le is the rest of the emitter loop.
+- Over a return plane (TopMetal2 over the Metal5 bottom plates of C_E), a microstrip. Its loop
+  inductance per length is Z0/c of the air-filled line, with Hammerstad and Wheeler's
+  Z0 = 120 pi / (u + 1.393 + 0.667 ln(u + 1.444)), u = w_eff/h, w_eff = w + (t/pi)(1 + ln(2h/t)),
+  h the gap to the plane's top and t the strip's thickness. For w >> h it is mu0 h/w. Where the
+  current leaves the strip evenly along its length (the band feeding the stripes, the stripes
+  feeding the plates), the line counts a third of its length.
+- With no return near it, the partial self-inductance, from the mutual inductance of parallel
+  filaments M = (mu0/4 pi) [F(b1-a2) + F(a1-b2) - F(b1-b2) - F(a1-a2)], F(z) = z asinh(z/d) -
+  sqrt(z^2 + d^2), for filaments from a1 to b1 and a2 to b2 along one axis, d apart. A bar's own
+  inductance takes d as the geometric mean distance of its section, 0.2235 (w + t).
+- With its return in a strip beside it, the two partial self-inductances less twice their mutual
+  inductance, d being the distance between the two centres.
+
+| Segment (current) | Layer, l, w (um) | Under it, return | pH |
+|---|---|---|---|
+| emit: sheet from the four Q1 columns to the pin, full current from x 44 to 0, three quarters, half and a quarter between columns | Metal5 and TopMetal1 (t 3.34), 127 long, 22 wide over the array and 17 to the pin | HBT array, the replica's remit bus, Metal3 tracks; no vss sheet, and the emitter current returns through Q1's base and collector loops, not under it: partial self, the sections' mutuals included | 36.0 |
+| emit: half the mutual with the degen pin strip, which runs the other way 19 um away | | | -1.6 |
+| **lroute_emit** | | | **34** |
+| degen pin strip to the band | TopMetal2, 12, 16 | vss stack across it only: partial self | 2.5 |
+| degen pin strip: half the mutual with the emit pin | | | -1.6 |
+| lower half: band from the pin's centre to the half | TopMetal2, 48.6, 20 | the emit sheet (another net) and the substrate; the half's return reaches the vss pin at the half's corner: partial self | 19.9 |
+| lower half: band over the first plate column | TopMetal2, 130 (a third counts), 20 | Metal5 bottom plates, h 5.65: 0.195 pH/um | 8.5 |
+| lower half: stripes and plates eastward | TopMetal2, 265 (a third), 130 | Metal5 bottom plates, h 5.65: 0.047 pH/um | 4.1 |
+| lower half: into the vss pin | Metal5, 7, 4.2 | beside the band: 2.4 less twice 1.4 | -0.4 |
+| lower half path | | | 32.0 |
+| upper half: band from the pin's centre to the half | TopMetal2, 49, 20 | nothing of vss under it; its return runs down the left strip | 20.1 |
+| upper half: band over the plates, and stripes and plates | as the lower half | as the lower half | 12.6 |
+| upper half: return down the left strip | Via1 to Via4 stack and Metal5 (4.2 wide) from y 236 to 178, Metal1 (6.2 wide) on to 138: 98 long | partial self | 73.3 |
+| upper half: band against that strip, running the other way 16 to 18 um away (centre to centre), 49 um of run | | | -32.4 |
+| upper half path | | | 73.6 |
+| the two paths, coupled (+15.5 where the lower band runs beside the upper strip the same way, -6.3 for the two band stretches that leave the pin in opposite directions) | | | M = 9.2 |
+| both halves in parallel, (L1 L2 - M^2)/(L1 + L2 - 2M), three quarters of the current in the lower half | | | 26.0 |
+| **lroute_degen**: pin strip, its share of the mutual and the halves | | | **27** |
+
+So lroute_emit is about 0.034 nH and lroute_degen about 0.027 nH, 0.061 nH in all, where the earlier
+flat-strap estimate gave 0.031 and 0.072 nH. The return plane only helps where the straps lie over
+C_E: there the band, stripes and plates add 13 pH for each half. The rest is where no vss metal lies
+under the route: the emit sheet crosses the middle row over the HBT array, the band crosses the
+middle row between the halves over the emit sheet and the in pin, and the upper half returns down
+a strip 4 to 6 um wide at the left edge.
+
+Left out of the two figures:
+
+- Over C_E the TopMetal2 value is used. TopMetal1 plates under the stripes, 0.85 um over Metal5,
+  carry part of the current and would lower each half's band and plates by up to 8 and 2 pH.
+- The upper half can also return through the Metal5 strip on the right of C_E and the lower half's
+  plates, a far larger loop that carries little current.
+- The collector current reaches Q1 along the casc bus (Metal4, from Q2 at x 285 to the array) and
+  the Metal3 tracks, in the same direction as the emitter current in the emit sheet. Taken as
+  collinear bars (d = 0.2235 (13 + 2) um), their mutual inductance is about 0.024 nH. Since the
+  collector current nearly equals the emitter current, it adds to the degeneration that Q1 sees.
+  It belongs to neither route, so the top level adds it to lroute_emit, which is 0.058 nH there.
+- Mutual inductance with the bond wires, Le itself and anything off the core.
+
+The top level names the routes as lroute_emit (0.058 nH with the collector coupling) and lroute_degen
+(0.027 nH). The lumped Le (0.09 nH) is what the emitter loop needs beyond them with the package's ground
+downbonds in series, so the loop is 0.175 nH on chip.
 
 ## Known limits
 
