@@ -1,42 +1,68 @@
-"""Input intercept of the whole LNA from the two-tone run's output waveforms."""
+"""Whole-LNA two-tone runs at the corner, and the model's IIP3 from its block runs at the same levels."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from finebias import model  # noqa: E402
-from finebias.model_bench import read_table  # noqa: E402
-from finebias.spice import SimulationError  # noqa: E402
+from finebias import model, model_bench  # noqa: E402
+from finebias.noise_params import ExtractionError  # noqa: E402
+from finebias.spice import SimulationError, finite, run  # noqa: E402
 
-F1 = 5.9e9
-F2 = 5.95e9
-LEVELS = {"m30": -30.0, "m25": -25.0}
+DECK = ROOT / "benches/two_tone.sp"
+
+
+def whole_lna_deck(header, netlist, deck=DECK):
+    """The two-tone deck with the corner's header and cells after its title line."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
+
+
+def whole_lna(header, netlist, folder):
+    figures = run(whole_lna_deck(header, netlist), folder, "two_tone", timeout=model_bench.TWO_TONE_TIMEOUT)
+    count = int(finite(figures, "two_tone_runs")[0])
+    levels = finite(figures, *[f"two_tone_level_{index}" for index in range(count)])
+    tones = [model_bench.two_tone_amplitudes(folder, index, input_node=None) for index in range(count)]
+    fit = model.intercept_fit(levels, [tone[0] for tone in tones], [tone[1] for tone in tones])
+    lowest = levels.index(min(levels))
+    return levels, {"iip3_dbm": fit["iip3_dbm"], "im3_slope": fit["im3_slope"], "gain_slope": fit["gain_slope"],
+                    "tone_gain_db": model_bench.tone_gain_db(tones[lowest][0], levels[lowest]),
+                    "level_low_dbm": min(levels), "level_high_dbm": max(levels),
+                    "trim_code": finite(figures, "trim_code")[0]}
+
+
+def model_intercept(header, netlist, temperature, folder, levels):
+    passives, loads = model_bench.top_level()
+    code, _ = model_bench.trimmed_code(header, netlist, passives, loads, folder)
+    core, pads, _ = model_bench.rf_blocks(header, netlist, passives, loads, code, folder)
+    figures = model_bench.intercept(header, netlist, passives, loads, code, core, pads, temperature, folder,
+                                    levels)
+    return dict({f"model_{name}": value for name, value in figures.items()}, model_code=code)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    tones = (F1, F2, 2 * F1 - F2, 2 * F2 - F1)
-    results = {}
-    for name, level in LEVELS.items():
-        wave = read_table(folder / f"two_tone_{name}.txt", ["v(rf_out)"])
-        amplitudes = model.tone_amplitudes(wave["f"], wave["v(rf_out)"], tones)
-        intermod = max(amplitudes[2], amplitudes[3])
-        output_dbm = 10 * math.log10(amplitudes[0] ** 2 / (2 * model.Z0) / 1e-3)
-        results[name] = (model.iip3_from_tones(amplitudes[0], intermod, level), output_dbm - level,
-                         20 * math.log10(intermod))
-    print(f"iip3_dbm = {results['m30'][0]:.4f}")
-    print(f"iip3_m25_dbm = {results['m25'][0]:.4f}")
-    print(f"tone_gain_db = {results['m30'][1]:.4f}")
-    print(f"im3_slope = {(results['m25'][2] - results['m30'][2]) / 5:.4f}")
+    header, netlist, temperature = model_bench.corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/two_tone"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Whole LNA first, so that its figures stand in the log if the model fails
+    levels, whole = whole_lna(header, netlist, folder)
+    for name, value in whole.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # The model's block runs at the same levels, in a folder of their own
+    figures = model_intercept(header, netlist, temperature, folder / "model", levels)
+    figures["iip3_difference_db"] = figures["model_iip3_dbm"] - whole["iip3_dbm"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, model.ModelError, OSError, KeyError) as error:
+    except (SimulationError, ExtractionError, model.ModelError, OSError, ValueError) as error:
         print(f"two_tone: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,10 +51,10 @@ def chain_network(f, abcd, noise=None):
     return net
 
 
-def element(f, value, row, column, temperature=None):
+def element(f, value, row, column, temperature=None, density=None):
     """A one-element two-port: a series impedance at (0, 1) or a shunt admittance at (1, 0) of the
     chain matrix. If a temperature is given the element makes 4kT Re(value) of noise, a voltage in
-    series or a current in shunt."""
+    series or a current in shunt; density gives that noise (V^2/Hz or A^2/Hz) directly instead."""
     f = np.atleast_1d(f)
     value = np.broadcast_to(np.asarray(value, dtype=complex), f.shape)
     abcd = np.zeros((f.size, 2, 2), dtype=complex)
@@ -63,8 +63,10 @@ def element(f, value, row, column, temperature=None):
     abcd[:, row, column] = value
     noise = None
     if temperature is not None:
+        density = 4 * BOLTZMANN * temperature * value.real
+    if density is not None:
         noise = np.zeros_like(abcd)
-        noise[:, row, row] = 4 * BOLTZMANN * temperature * value.real
+        noise[:, row, row] = np.broadcast_to(np.asarray(density, dtype=float), f.shape)
     return chain_network(f, abcd, noise)
 
 
@@ -72,8 +74,8 @@ def series(f, z, temperature=None):
     return element(f, z, 0, 1, temperature)
 
 
-def shunt(f, y, temperature=None):
-    return element(f, y, 1, 0, temperature)
+def shunt(f, y, temperature=None, density=None):
+    return element(f, y, 1, 0, temperature, density)
 
 
 def q10_impedance(f, inductance, q=Q_INDUCTOR, f_q=F_RF):
@@ -204,17 +206,102 @@ def interpolate_y(core, f):
     return result.T.reshape(f.size, 3, 3)
 
 
-def front_end(f, passives, temperature=None):
-    """Wire load at rf_in, then Lb."""
+# ESD at the pads
+
+@dataclass
+class EsdBlock:
+    """rf_esd at one pad as a one-port to ground, vcc held by the supply."""
+    f: np.ndarray              # sweep, Hz
+    y: np.ndarray              # (n,) S
+    noise_f: float             # Hz
+    noise_y: complex           # S at noise_f
+    noise_current: float       # A^2/Hz at noise_f, the Norton source across the pad
+
+    def __post_init__(self):
+        self.f = checked("ESD sweep frequencies", self.f).real
+        self.y = checked("ESD Y", self.y)
+        if self.y.shape != self.f.shape or self.f.ndim != 1:
+            raise ModelError("ESD Y: one value per frequency is needed")
+        if np.any(np.diff(self.f) <= 0):
+            raise ModelError("ESD sweep frequencies do not rise")
+        self.noise_y = complex(checked("ESD Y at the noise frequency", [self.noise_y])[0])
+        current = checked("ESD noise current", [self.noise_current])[0]
+        if current.real < 0 or abs(current.imag) > 0:
+            raise ModelError(f"ESD noise current {current} A^2/Hz is not a positive density")
+        self.noise_current = float(current.real)
+        if np.any(self.y.real < -1e-9 * abs(self.y)) or self.noise_y.real < 0:
+            raise ModelError("ESD Y has a negative conductance, which a clamp at rest cannot have")
+
+    def admittance(self, f):
+        """Y at other frequencies, linear in each part, never beyond the sweep."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        if f.min() < self.f.min() * (1 - 1e-9) or f.max() > self.f.max() * (1 + 1e-9):
+            raise ModelError(f"{f.min():g} to {f.max():g} Hz lies outside the ESD sweep")
+        return np.interp(f, self.f, self.y.real) + 1j * np.interp(f, self.f, self.y.imag)
+
+    def network(self, f, noise=False):
+        """The clamp as a shunt two-port; noisy only at its noise frequency."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        if not noise:
+            return shunt(f, self.admittance(f))
+        if f.size != 1 or abs(f[0] / self.noise_f - 1) > 1e-9:
+            raise ModelError(f"the ESD noise is known at {self.noise_f:g} Hz, not at {f}")
+        return shunt(f, self.noise_y, density=self.noise_current)
+
+
+@dataclass
+class Pads:
+    """The clamps at rf_in and rf_out."""
+    rf_in: EsdBlock
+    rf_out: EsdBlock
+
+    def __post_init__(self):
+        for name in ("rf_in", "rf_out"):
+            if not isinstance(getattr(self, name), EsdBlock):
+                raise ModelError(f"no rf_esd block result at {name}")
+
+
+def esd_from_probe(f, v_probe, feed_inductance, noise_f=None, v_noise=None):
+    """Y of a one-port driven by 1 A AC through its probe node, and its noise current.
+
+    The probe node also holds the ideal bias inductor, whose admittance is taken out. The noise
+    current follows from the probe's output noise voltage (V/sqrt(Hz)) and the node's whole admittance.
+    """
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    v_probe = checked("ESD probe voltage", v_probe)
+    feed = 1 / (2j * math.pi * f * feed_inductance)
+    y = 1 / v_probe - feed
+    if noise_f is None:
+        return y
+    v_noise = float(checked("ESD probe noise", [v_noise])[0].real)
+    point = np.argmin(abs(f - noise_f))
+    if abs(f[point] / noise_f - 1) > 1e-9:
+        raise ModelError(f"no probe voltage at the noise frequency {noise_f:g} Hz")
+    return y, v_noise ** 2 * abs(1 / v_probe[point]) ** 2
+
+
+def front_end(f, passives, pad, temperature=None, noise=False):
+    """Wire load and ESD at rf_in, then Lb."""
     f = np.atleast_1d(f)
-    return shunt(f, 2j * math.pi * f * passives.rf_in_load, temperature) ** series(
-        f, q10_impedance(f, passives.lb), temperature)
+    if not isinstance(pad, EsdBlock):
+        raise ModelError("no rf_esd block result at rf_in")
+    return (shunt(f, 2j * math.pi * f * passives.rf_in_load) ** pad.network(f, noise)
+            ** series(f, q10_impedance(f, passives.lb), temperature if noise else None))
 
 
-def lna(core, passives, temperature, f=None, noise=False):
-    """The LNA as a skrf network: wire load, Lb, then the core with Le closing its emitter."""
+def lna(core, passives, pads, temperature, f=None, noise=False):
+    """The LNA as a skrf network: wire load and ESD at rf_in, Lb, the core with Le closing its
+    emitter, then ESD at rf_out."""
+    body = body_two_port(core, passives, pads, temperature, f, noise)
+    return front_end(body.f, passives, pads.rf_in, temperature, noise) ** body
+
+
+def body_two_port(core, passives, pads, temperature, f=None, noise=False):
+    """The core with Le closing its emitter, and ESD at rf_out."""
+    if not isinstance(pads, Pads):
+        raise ModelError("no rf_esd block results at the pads")
     body = core_two_port(core, passives, temperature, f, noise)
-    return front_end(body.f, passives, temperature if noise else None) ** body
+    return body ** pads.rf_out.network(body.f, noise)
 
 
 def rollett_k(s):
@@ -240,24 +327,25 @@ def available_gain_and_output(net):
     return gain, Z0 * (1 + s[1, 1]) / (1 - s[1, 1])
 
 
-def rf_figures(core, passives, temperature, band=(5.85e9, 5.925e9)):
+def rf_figures(core, passives, pads, temperature, band=(5.85e9, 5.925e9)):
     """NF at the noise frequency; S21, S11, S22 and K there and over the band and sweep.
 
-    The NF is also split by Friis into the front end (wire load and Lb) and the core, which sees
-    the impedance that Lb presents to it.
+    The NF is also split by Friis into the front end (wire load, ESD and Lb) and the core with the
+    output's ESD, which sees the impedance that Lb presents to it.
     """
-    noisy = lna(core, passives, temperature, noise=True)
+    noisy = lna(core, passives, pads, temperature, noise=True)
     figure = float(noisy.nf(Z0)[0].real)
-    front = front_end(np.array([core.noise_f]), passives, temperature)
+    front = front_end(np.array([core.noise_f]), passives, pads.rf_in, temperature, noise=True)
     front_gain, front_output = available_gain_and_output(front)
-    core_figure = float(core_two_port(core, passives, temperature, noise=True).nf(front_output)[0].real)
+    body = body_two_port(core, passives, pads, temperature, noise=True)
+    core_figure = float(body.nf(front_output)[0].real)
     by_friis = friis([(float(front.nf(Z0)[0].real), front_gain), (core_figure, 1.0)])
     if abs(by_friis / figure - 1) > 1e-6:
         raise ModelError(f"Friis gives a noise factor of {by_friis:.6f} where the cascade gives {figure:.6f}")
-    point = lna(core, passives, temperature, f=np.array([core.noise_f])).s[0]
+    point = lna(core, passives, pads, temperature, f=np.array([core.noise_f])).s[0]
     band_f = np.linspace(band[0], band[1], 16)
-    in_band = lna(core, passives, temperature, f=band_f).s
-    sweep = lna(core, passives, temperature).s
+    in_band = lna(core, passives, pads, temperature, f=band_f).s
+    sweep = lna(core, passives, pads, temperature).s
     return {"nf_db": 10 * math.log10(figure),
             "nf_core_db": 10 * math.log10(core_figure),
             "nf_front_share_db": 10 * math.log10(figure / core_figure),
@@ -313,17 +401,47 @@ def iip3_from_tones(fundamental, intermod, input_level):
     return input_level + (20 * math.log10(fundamental) - 20 * math.log10(intermod)) / 2
 
 
+# A run whose tones bend these slopes by more is too near compression, or too near the numerical floor
+IM3_SLOPE_TOLERANCE = 0.1
+GAIN_SLOPE_TOLERANCE = 0.02
+
+
+def intercept_fit(levels, fundamentals, intermods):
+    """IIP3 from two-tone runs at two or more source levels (dBm), by lines of slope 1 and 3.
+
+    With both slopes held, the least-squares intercept is the mean of each level's Pin + (P1 - P3) / 2.
+    The slopes that the runs show must be 1 and 3 within the tolerances, so the levels lie where
+    the intercept means something.
+    """
+    levels = checked("two-tone levels", levels).real
+    fundamentals = checked("fundamental amplitudes", fundamentals).real
+    intermods = checked("intermodulation amplitudes", intermods).real
+    if not levels.shape == fundamentals.shape == intermods.shape or levels.ndim != 1:
+        raise ModelError("one fundamental and one intermodulation amplitude per level are needed")
+    if np.unique(levels).size < 2:
+        raise ModelError("two or more distinct levels are needed for the slopes")
+    intercepts = [iip3_from_tones(fundamental, intermod, level)
+                  for level, fundamental, intermod in zip(levels, fundamentals, intermods)]
+    gain_slope = np.polyfit(levels, 20 * np.log10(fundamentals), 1)[0]
+    im3_slope = np.polyfit(levels, 20 * np.log10(intermods), 1)[0]
+    if abs(im3_slope - 3) > IM3_SLOPE_TOLERANCE or abs(gain_slope - 1) > GAIN_SLOPE_TOLERANCE:
+        raise ModelError(f"IM3 slope {im3_slope:.3f} and fundamental slope {gain_slope:.3f} over "
+                         f"{levels.min():g} to {levels.max():g} dBm are not 3 and 1")
+    return {"iip3_dbm": float(np.mean(intercepts)), "im3_slope": float(im3_slope),
+            "gain_slope": float(gain_slope)}
+
+
 def amplitude_to_dbm(amplitude, resistance=Z0):
     """Available power of a source of this EMF amplitude behind the resistance, in dBm."""
     return 10 * math.log10(amplitude ** 2 / (8 * resistance) / 1e-3)
 
 
-def input_transfer(core, passives, temperature, f):
+def input_transfer(core, passives, pads, temperature, f):
     """v(core input) over the source EMF behind Z0, from the linear model, at frequency f."""
-    body = core_two_port(core, passives, temperature, f=np.array([f]))
+    body = body_two_port(core, passives, pads, temperature, f=np.array([f]))
     gamma = body.s[0, 0, 0]
     z_core = Z0 * (1 + gamma) / (1 - gamma)
-    a = front_end(np.array([f]), passives).a[0]
+    a = front_end(np.array([f]), passives, pads.rf_in).a[0]
     v_in, i_in = a @ np.array([1.0, 1.0 / z_core])
     return 1.0 / (v_in + Z0 * i_in)
 

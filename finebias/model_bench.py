@@ -1,6 +1,7 @@
 """Model bench: block simulations at the corner, the model built from them, and the transistors' NF beside it."""
 
 import argparse
+import ast
 import dataclasses
 import math
 import os
@@ -18,36 +19,86 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "spice/finebias_lna.spice"
 MISMATCH_SAMPLES = 20
 TONE_SPACING = 50e6
-TONE_DBM = -30.0
+TONE_LEVELS = (-45.0, -40.0)
+# Each two-tone transient takes minutes, far longer than the other block decks
+TWO_TONE_TIMEOUT = 3600
 CODES = 2 ** model.CODE_BITS
 
 # Source impedances for the extractor on the core two-port: real and inductive, spread around Zopt
 EXTRACTOR_SOURCES = (50 + 0j, 150 + 0j, 50 + 150j, 100 + 300j)
 
 
+# The lumped parts around the core, as the top level instantiates them
+ELEMENTS = {"lb": r"^xlb \S+ \S+ ind_q10 l=(.+?)\s*$", "le": r"^xle \S+ \S+ ind_q10 l=(.+?)\s*$",
+            "lroute_emit": r"^lroute_emit \S+ \S+ (.+?)\s*$", "lroute_degen": r"^lroute_degen \S+ \S+ (.+?)\s*$"}
+
+
 def top_level(path=TOP_LEVEL, overrides=None):
     """Lb, Le, the emitter routes and the wire loads, read from the top level.
 
-    overrides replaces some of the top level's parameters, for what-if records of the model.
+    Each part's value is its instance's expression in the top level's parameters, so a parameter
+    such as lb_bond that takes a bond wire out of Lb is followed. overrides replaces some of the
+    top level's parameters, for what-if records of the model.
     """
     text = Path(path).read_text()
-    parameters = dict(re.findall(r"(\w+)=([-+0-9.eE]+[a-zA-Z]*)", text.split(".subckt finebias_lna", 1)[1]
-                                 .split("\n\n", 1)[0]))
+    if ".subckt finebias_lna" not in text:
+        raise model.ModelError(f"{path} holds no finebias_lna")
+    body = text.split(".subckt finebias_lna", 1)[1].split(".ends", 1)[0]
+    parameters = dict(re.findall(r"(\w+)=([-+0-9.eE]+[a-zA-Z]*)", body.split("\n\n", 1)[0]))
     unknown = set(overrides or {}) - parameters.keys()
     if unknown:
         raise model.ModelError(f"the top level has no parameter {sorted(unknown)}")
     parameters.update(overrides or {})
-    loads = dict(re.findall(r"^cw_(\w+) \w+ gnd (\S+)$", text, re.M))
-    needed = {"lb", "le", "lroute_emit", "lroute_degen"}
-    if not needed <= parameters.keys() or "rf_in" not in loads:
-        raise model.ModelError(f"top level {path} lacks {sorted(needed - parameters.keys())} or rf_in's wire load")
-    value = {key: spice_number(text) for key, text in parameters.items()}
+    numbers = {key: spice_number(value) for key, value in parameters.items()}
+    values = {}
+    for name, pattern in ELEMENTS.items():
+        found = re.findall(pattern, body, re.M)
+        if len(found) != 1:
+            raise model.ModelError(f"top level {path} has {len(found)} instances of {name} where one is needed")
+        values[name] = evaluate(found[0], numbers)
+    loads = dict(re.findall(r"^cw_(\w+) \w+ vss (\S+)$", body, re.M))
+    if "rf_in" not in loads:
+        raise model.ModelError(f"top level {path} has no wire load on rf_in to vss")
+    # the block decks name each part by its value, so they follow the same expressions
     passives = model.Passives(
-        lb=value["lb"], le=value["le"], emitter_route=value["lroute_emit"] + value["lroute_degen"],
+        lb=values["lb"], le=values["le"], emitter_route=values["lroute_emit"] + values["lroute_degen"],
         rf_in_load=spice_number(loads["rf_in"]),
-        parameter_line=".param " + " ".join(f"{key}={parameters[key]}" for key in sorted(needed)),
+        parameter_line=".param " + " ".join(f"{key}={values[key]:.9g}" for key in ELEMENTS),
         instance_parameters=" ".join(f"{key}={text}" for key, text in sorted((overrides or {}).items())))
     return passives, loads
+
+
+def evaluate(expression, numbers):
+    """A SPICE value or brace expression of +, -, * and / over parameters and numbers."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    text = re.sub(r"(?<![\w.])[0-9.]+(?:e[-+]?[0-9]+)?(?:meg|[fpnumkg])(?![\w.])",
+                  lambda match: repr(spice_number(match.group(0))), text, flags=re.I)
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as error:
+        raise model.ModelError(f"cannot read the value {expression!r}") from error
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in numbers:
+            return numbers[node.id.lower()]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = value(node.left), value(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                    ast.Div: left / right if right else math.nan}[type(node.op)]
+        raise model.ModelError(f"cannot read the value {expression!r}")
+
+    result = value(tree)
+    if not math.isfinite(result):
+        raise model.ModelError(f"the value {expression!r} is not finite")
+    return result
 
 
 def spice_number(text):
@@ -150,6 +201,75 @@ end
 """
 
 
+# The clamps at the pads, each probed alone through an ideal bias inductor from the level the pad
+# sits at. The blocks' circuit with its terminations and both clamps gives that level.
+PADS = ("rf_in", "rf_out")
+ESD_FEED = 1.0
+
+
+def esd_deck(header, netlist, passives, loads, code):
+    head = preamble(f"rf_esd at the pads at code {code}", header, netlist, passives, loads)
+    probes = []
+    levels = []
+    for pad in PADS:
+        probes.append(f"""xesd_{pad} vcc 0 {pad} rf_esd
+xprobe_{pad} vcc 0 probe_{pad} rf_esd
+lfeed_{pad} probe_{pad} bias_{pad} {ESD_FEED:g}
+vbias_{pad} bias_{pad} 0 dc 0
+idrive_{pad} 0 probe_{pad} dc 0 ac 1""")
+        levels.append(f"""let level = v({pad})
+echo "esd_{pad}_dc_v = $&level"
+alter vbias_{pad} dc = level""")
+    vectors = " ".join(f"v(probe_{pad})" for pad in PADS)
+    noise = []
+    for pad in PADS:
+        noise.append(f"""noise v(probe_{pad}) idrive_{pad} lin 1 {model.F_RF:g} {model.F_RF:g}
+let density = onoise_spectrum
+echo "esd_{pad}_noise_v = $&density"
+""")
+    return f"""{head}
+{TERMINATIONS}
+cw_rf_in rf_in 0 {passives.rf_in_load:g}
+{chr(10).join(probes)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{LOGIC_HIGH}
+set code = {code}
+{set_code('code')}
+op
+{chr(10).join(levels)}
+ac dec 60 1e8 2e10
+wrdata esd_sweep.txt {vectors}
+ac lin 16 5.85e9 5.925e9
+wrdata esd_band.txt {vectors}
+ac lin 1 {model.F_RF:g} {model.F_RF:g}
+wrdata esd_point.txt {vectors}
+{''.join(noise)}.endc
+.end
+"""
+
+
+def esd_blocks(folder, figures):
+    """The clamps at both pads from the ESD deck's tables and noise figures."""
+    names = [f"v(probe_{pad})" for pad in PADS]
+    tables = [read_table(Path(folder) / f"esd_{part}.txt", names) for part in ("sweep", "band", "point")]
+    f = np.concatenate([table["f"] for table in tables])
+    order = np.argsort(f, kind="stable")
+    keep = np.concatenate([[True], np.diff(f[order]) > 0])
+    blocks = {}
+    for pad, name in zip(PADS, names):
+        probe = np.concatenate([table[name] for table in tables])[order][keep]
+        point = tables[2]
+        noise_f = float(point["f"][0])
+        y, current = model.esd_from_probe(point["f"], point[name], ESD_FEED, noise_f,
+                                          finite(figures, f"esd_{pad}_noise_v")[0])
+        blocks[pad] = model.EsdBlock(f=f[order][keep], y=model.esd_from_probe(f[order][keep], probe, ESD_FEED),
+                                     noise_f=noise_f, noise_y=complex(y[0]), noise_current=current)
+    return model.Pads(**blocks)
+
+
 def emitter_drop_lines(source, passives):
     """Sets the emitter-port source to Le's DC drop, which the port would otherwise short."""
     resistance = model.q10_impedance(0.0, passives.le)[0].real
@@ -226,19 +346,36 @@ set code = {code}
 """
 
 
-def two_tone_deck(header, netlist, passives, loads, code):
-    """Two tones from 50 ohm through Lb into the core; a window of whole periods of both."""
+def tone_amplitude(level):
+    """EMF amplitude of a tone of this available power (dBm) from 50 ohm."""
+    return math.sqrt(8 * model.Z0 * 10 ** (level / 10) * 1e-3)
+
+
+def two_tone_deck(header, netlist, passives, loads, code, levels=None):
+    """Two tones from 50 ohm through the rf_in wire load, its clamp and Lb into the core, the output
+    with its clamp into 50 ohm; one run at each level, each a window of whole periods of both."""
+    levels = TONE_LEVELS if levels is None else levels
     f1 = model.F_RF
     f2 = model.F_RF + TONE_SPACING
-    amplitude = math.sqrt(8 * model.Z0 * 10 ** (TONE_DBM / 10) * 1e-3)
     settle = 10e-9
     window = 1 / TONE_SPACING
-    head = preamble(f"two-tone run of the core with its load at code {code}", header, netlist, passives, loads)
+    runs = []
+    for index, level in enumerate(levels):
+        amplitude = tone_amplitude(level)
+        runs.append(f"""alter @vtone1[sin] = [ 0 {amplitude:.6g} {f1:g} ]
+alter @vtone2[sin] = [ 0 {amplitude:.6g} {f2:g} ]
+tran 0.5p {settle + window:g} {settle:g} 0.5p
+linearize v(base_in) v(rf_out)
+wrdata two_tone_{index}.txt v(base_in) v(rf_out)
+""")
+    clamps = "\n".join(f"xesd_{pad} vcc 0 {pad} rf_esd" for pad in PADS)
+    head = preamble(f"two-tone runs of the core with its load at code {code}", header, netlist, passives, loads)
     return f"""{head}
 xlb rf_in base_in ind_q10 l={{lb}}
 cw_rf_in rf_in 0 {passives.rf_in_load:g}
-vtone1 tone1 0 dc 0 sin(0 {amplitude:.6g} {f1:g})
-vtone2 tone2 tone1 dc 0 sin(0 {amplitude:.6g} {f2:g})
+{clamps}
+vtone1 tone1 0 dc 0 sin(0 1m {f1:g})
+vtone2 tone2 tone1 dc 0 sin(0 1m {f2:g})
 rsource tone2 rf_in 50
 rload rf_out 0 50
 .save v(base_in) v(rf_out) v(vdd_logic)
@@ -251,10 +388,7 @@ set wr_vecnames
 set code = {code}
 {set_code('code')}
 op
-tran 0.5p {settle + window:g} {settle:g} 0.5p
-linearize v(base_in) v(rf_out)
-wrdata two_tone.txt v(base_in) v(rf_out)
-echo "two_tone_done = 1"
+{''.join(runs)}echo "two_tone_runs = {len(levels)}"
 .endc
 .end
 """
@@ -392,24 +526,68 @@ def mismatch_samples(header_path, header_text, netlist, passives, loads, code, t
                             gain=np.array(gains), offset=np.array(offsets), latch=np.array(latch))
 
 
-def intercept(header_path, netlist, passives, loads, code, core, temperature, folder):
-    """IIP3 from the core's two-tone run, referred to the source through the model's input transfer.
-
-    The intercept is first found as an amplitude at the core's input node, where the input stage
-    makes its distortion, and then divided by |v(core input) / EMF| of the linear model.
-    """
-    run(two_tone_deck(header_path, netlist, passives, loads, code), folder, "two_tone")
-    wave = read_table(folder / "two_tone.txt", ["v(base_in)", "v(rf_out)"])
+def two_tone_amplitudes(folder, index, input_node="base_in"):
+    """Fundamental and larger IM3 amplitude at rf_out, and the fundamental at the input node if one is named."""
+    names = ["v(rf_out)"] + ([f"v({input_node})"] if input_node else [])
+    wave = read_table(Path(folder) / f"two_tone_{index}.txt", names)
     f1, f2 = model.F_RF, model.F_RF + TONE_SPACING
-    tones = (f1, f2, 2 * f1 - f2, 2 * f2 - f1)
-    at_input = model.tone_amplitudes(wave["f"], wave["v(base_in)"], tones)
-    at_output = model.tone_amplitudes(wave["f"], wave["v(rf_out)"], tones)
-    intermod = max(at_output[2], at_output[3])
-    intercept_at_core = at_input[0] * math.sqrt(at_output[0] / intermod)
-    transfer_in = abs(model.input_transfer(core, passives, temperature, f1))
-    return {"iip3_dbm": model.amplitude_to_dbm(intercept_at_core / transfer_in),
-            "iip3_core_run_dbm": model.iip3_from_tones(at_output[0], intermod, TONE_DBM),
-            "input_transfer_db": 20 * math.log10(transfer_in)}
+    at_output = model.tone_amplitudes(wave["f"], wave["v(rf_out)"], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    drive = model.tone_amplitudes(wave["f"], wave[names[1]], (f1,))[0] if input_node else None
+    return at_output[0], max(at_output[2], at_output[3]), drive
+
+
+def tone_gain_db(fundamental, level):
+    """Transducer gain of one tone: output power into 50 ohm over the available power."""
+    return 20 * math.log10(2 * fundamental / tone_amplitude(level))
+
+
+def intercept(header_path, netlist, passives, loads, code, core, pads, temperature, folder, levels=None):
+    """IIP3 from the core's two-tone runs through the input network, referred to the source's
+    available power by lines of slope 1 and 3 over the levels.
+
+    The drive that reaches the core's input at the lowest level is also set against the linear
+    model's, as a check on the input network and the clamp.
+    """
+    levels = TONE_LEVELS if levels is None else levels
+    run(two_tone_deck(header_path, netlist, passives, loads, code, levels), folder, "two_tone",
+        timeout=TWO_TONE_TIMEOUT)
+    fundamentals, intermods, drives = [], [], []
+    for index, level in enumerate(levels):
+        fundamental, intermod, drive = two_tone_amplitudes(folder, index)
+        fundamentals.append(fundamental)
+        intermods.append(intermod)
+        drives.append(drive / tone_amplitude(level))
+    fit = model.intercept_fit(levels, fundamentals, intermods)
+    lowest = int(np.argmin(levels))
+    transfer = abs(model.input_transfer(core, passives, pads, temperature, model.F_RF))
+    return {"iip3_dbm": fit["iip3_dbm"], "im3_slope": fit["im3_slope"], "gain_slope": fit["gain_slope"],
+            "tone_gain_db": tone_gain_db(fundamentals[lowest], levels[lowest]),
+            "input_transfer_error_db": 20 * math.log10(drives[lowest] / transfer)}
+
+
+def corner():
+    """The corner's header, cells and temperature (K) from the sign-off tool's environment."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header_path or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return header_path, netlist, float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+
+
+def trimmed_code(header_path, netlist, passives, loads, folder):
+    """The code transfer of the bias path and the code that the SAR settles to without mismatch."""
+    figures = run(code_transfer_deck(header_path, netlist, passives, loads), folder, "code_transfer")
+    transfer = code_transfer(figures)
+    margin = transfer["ref"] - transfer["sense"]
+    return model.sar_search(lambda trial: margin[trial] > 0), transfer
+
+
+def rf_blocks(header_path, netlist, passives, loads, code, folder):
+    """The core's three-port with its noise as ngspice's .sp gives it, and the clamps at both pads."""
+    run(core_deck(header_path, netlist, passives, loads, code), folder, "core")
+    measured = core_block(folder, passives)
+    esd = run(esd_deck(header_path, netlist, passives, loads, code), folder, "esd")
+    return measured, esd_blocks(folder, esd), esd
 
 
 def main(argv=None):
@@ -417,27 +595,20 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES)
     parser.add_argument("--rf-only", action="store_true", help="leave out the mismatch samples and the trim")
-    parser.add_argument("--no-linearity", action="store_true", help="leave out the two-tone run and IIP3")
+    parser.add_argument("--no-linearity", action="store_true", help="leave out the two-tone runs and IIP3")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="a top-level parameter in place of its value (lb, le), for what-if records")
     args = parser.parse_args(argv)
 
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header_path or not netlist:
-        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    header_path, netlist, temperature = corner()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     overrides = dict(item.split("=", 1) for item in args.set)
     passives, loads = top_level(overrides=overrides)
     header_text = Path(header_path).read_text()
 
     # Code transfer and nominal trim
-    figures = run(code_transfer_deck(header_path, netlist, passives, loads), folder, "code_transfer")
-    transfer = code_transfer(figures)
-    margin = transfer["ref"] - transfer["sense"]
-    code = model.sar_search(lambda trial: margin[trial] > 0)
+    code, transfer = trimmed_code(header_path, netlist, passives, loads, folder)
     print(f"model_code = {code}")
 
     # Mismatch samples of the bias path and the latch
@@ -449,10 +620,10 @@ def main(argv=None):
         errors = model.trim_monte_carlo(trim_blocks)
         np.savetxt(folder / "trim_errors.csv", errors, fmt="%.5f", header="residual core-current error, %")
 
-    # RF: three-port of the core and its noise. The two-port block of the noise (emitter port
-    # shorted) comes from the extractor; its correlation with the emitter port from ngspice's .sp.
-    run(core_deck(header_path, netlist, passives, loads, code), folder, "core")
-    measured = core_block(folder, passives)
+    # RF: three-port of the core and its noise, and the clamps at the pads. The two-port block of
+    # the core's noise (emitter port shorted) comes from the extractor; its correlation with the
+    # emitter port from ngspice's .sp.
+    measured, pads, esd = rf_blocks(header_path, netlist, passives, loads, code, folder)
     extracted = run(extractor_deck(header_path, netlist, passives, loads, code, EXTRACTOR_SOURCES),
                     folder, "extractor")
     points = [(1 / zs, noise_factor(finite(extracted, f"inoise2_{index}")[0], zs.real))
@@ -464,11 +635,11 @@ def main(argv=None):
     noise_cy = measured.noise_cy.copy()
     noise_cy[:2, :2] = model.cy_from_noise_params(measured.noise_y[:2, :2], from_extractor)
     core = dataclasses.replace(measured, noise_cy=noise_cy)
-    rf = model.rf_figures(core, passives, temperature)
+    rf = model.rf_figures(core, passives, pads, temperature)
 
-    # Linearity: two tones through Lb into the core
+    # Linearity: two tones through the input network into the core
     linearity = {} if args.no_linearity else intercept(header_path, netlist, passives, loads, code, core,
-                                                       temperature, folder)
+                                                       pads, temperature, folder)
 
     # Transistors: the whole LNA's .noise at the corner, trimmed by the RF benches' search
     whole = run(transistor_deck(header_path, netlist, passives.instance_parameters), folder, "transistors")
@@ -488,11 +659,25 @@ def main(argv=None):
         "core_nfmin_sp_difference_db": from_sp.nfmin_db - from_extractor.nfmin_db,
         "transistor_trim_code": trim_code_transistors,
     }
+    report.update(esd_figures(pads, esd))
     report.update(linearity)
     report.update(trim)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def esd_figures(pads, esd):
+    """Each clamp's DC level, its capacitance and series resistance at 5.9 GHz and its noise current."""
+    omega = 2 * math.pi * model.F_RF
+    figures = {}
+    for pad in PADS:
+        clamp = getattr(pads, pad)
+        figures[f"esd_{pad}_dc_v"] = finite(esd, f"esd_{pad}_dc_v")[0]
+        figures[f"esd_{pad}_ff"] = clamp.noise_y.imag / omega * 1e15
+        figures[f"esd_{pad}_ohm"] = (1 / clamp.noise_y).real
+        figures[f"esd_{pad}_noise_pa"] = math.sqrt(clamp.noise_current) * 1e12
+    return figures
 
 
 def transistor_deck(header, netlist, parameters=""):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,7 @@ from finebias.noise_params import NoiseParams
 from finebias.spice import SimulationError
 
 F = np.array([5.9e9])
+CASES = Path(__file__).resolve().parent / "cases"
 KT4 = 4 * model.BOLTZMANN * model.T0
 
 
@@ -145,6 +147,89 @@ def test_iip3_in_dbm_from_a_3_to_1_slope():
 def test_available_power_of_a_source():
     # 0.632 V amplitude behind 50 ohm makes 1 mW available
     assert model.amplitude_to_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+
+
+def cubic_tones(a1, a3, level):
+    f1, f2 = 1e9, 1.05e9
+    t, y = cubic_two_tone(a1, a3, model_bench.tone_amplitude(level), f1, f2)
+    tones = model.tone_amplitudes(np.append(t, t[-1] + t[1]), np.append(y, y[0]), (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    return tones[0], tones[2]
+
+
+@pytest.mark.parametrize("levels", [(-40.0, -35.0), (-35.0, -40.0)])
+def test_intercept_fit_of_a_known_cubic_at_two_levels(levels):
+    # The tone amplitude is taken as the source EMF, so the cubic meets its IM3 at the available
+    # power of sqrt(4/3 |a1/a3|) = 2.582 V: 12.218 dBm
+    tones = [cubic_tones(10.0, -2.0, level) for level in levels]
+    fit = model.intercept_fit(levels, [tone[0] for tone in tones], [tone[1] for tone in tones])
+    assert fit["iip3_dbm"] == pytest.approx(model.amplitude_to_dbm(math.sqrt(4 / 3 * 5.0)), abs=0.005)
+    assert fit["iip3_dbm"] == pytest.approx(12.218, abs=0.005)
+    assert fit["im3_slope"] == pytest.approx(3.0, abs=1e-3)
+    assert fit["gain_slope"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_intercept_fit_rejects_levels_in_compression():
+    # 9.5 and 13.5 dBm of tones drive this cubic well into compression
+    tones = [cubic_tones(10.0, -2.0, level) for level in (9.5, 13.5)]
+    with pytest.raises(model.ModelError):
+        model.intercept_fit([9.5, 13.5], [tone[0] for tone in tones], [tone[1] for tone in tones])
+
+
+def test_intercept_fit_rejects_a_slope_other_than_three():
+    # IM3 rising 2 dB per dB, as a numerical floor or a second-order mix would make it
+    with pytest.raises(model.ModelError):
+        model.intercept_fit([-40.0, -35.0], [1e-2, 1e-2 * 10 ** 0.25], [1e-5, 1e-5 * 10 ** 0.5])
+
+
+@pytest.mark.parametrize("broken", ["one level", "same level", "nan", "zero", "length"])
+def test_intercept_fit_rejects_missing_or_garbled_tones(broken):
+    levels, fundamentals, intermods = [-40.0, -35.0], [1e-2, 1.778e-2], [1e-5, 5.62e-5]
+    if broken == "one level":
+        levels, fundamentals, intermods = levels[:1], fundamentals[:1], intermods[:1]
+    elif broken == "same level":
+        levels = [-40.0, -40.0]
+    elif broken == "nan":
+        intermods = [1e-5, float("nan")]
+    elif broken == "zero":
+        intermods = [0.0, 5.62e-5]
+    else:
+        fundamentals = fundamentals[:1]
+    with pytest.raises(model.ModelError):
+        model.intercept_fit(levels, fundamentals, intermods)
+
+
+@pytest.mark.parametrize("lower, upper", [(3e-5, 1e-5), (1e-5, 3e-5)])
+def test_two_tone_amplitudes_take_the_larger_intermod(tmp_path, lower, upper):
+    f1, f2 = model.F_RF, model.F_RF + model_bench.TONE_SPACING
+    t = np.linspace(0, 1 / model_bench.TONE_SPACING, 8001)
+    out = (0.02 * np.cos(2 * math.pi * f1 * t) + 0.02 * np.cos(2 * math.pi * f2 * t)
+           + lower * np.cos(2 * math.pi * (2 * f1 - f2) * t) + upper * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    drive = 0.004 * np.cos(2 * math.pi * f1 * t)
+    rows = "\n".join(f" {time:.12e} {value:.12e} {node:.12e}" for time, value, node in zip(t, out, drive))
+    (tmp_path / "two_tone_0.txt").write_text(" time v(rf_out) v(base_in)\n" + rows + "\n")
+    fundamental, intermod, at_input = model_bench.two_tone_amplitudes(tmp_path, 0)
+    assert fundamental == pytest.approx(0.02, rel=1e-3)
+    assert intermod == pytest.approx(3e-5, rel=1e-2)
+    assert at_input == pytest.approx(0.004, rel=1e-3)
+
+
+def test_two_tone_amplitudes_of_a_missing_run_fail(tmp_path):
+    with pytest.raises(SimulationError):
+        model_bench.two_tone_amplitudes(tmp_path, 1)
+
+
+def test_whole_lna_two_tone_runs_at_the_model_levels():
+    # make two-tone sets the whole LNA beside the model, so both must use the same tones
+    deck = (model_bench.ROOT / "benches/two_tone.sp").read_text()
+    loops = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach level")]
+    assert len(loops) == 1
+    assert tuple(float(level) for level in loops[0]) == model_bench.TONE_LEVELS
+
+
+def test_tone_amplitude_of_a_level():
+    # 0 dBm available from 50 ohm is an EMF of 0.632 V
+    assert model_bench.tone_amplitude(0.0) == pytest.approx(0.63246, rel=1e-4)
+    assert model.amplitude_to_dbm(model_bench.tone_amplitude(-37.5)) == pytest.approx(-37.5)
 
 
 def test_tone_amplitudes_need_whole_periods():
@@ -286,16 +371,153 @@ def test_mismatch_header_without_seed_fails():
 
 
 def test_top_level_passives_are_read():
-    passives, loads = model_bench.top_level()
+    passives, loads = model_bench.top_level(CASES / "top_level.spice")
     assert passives.lb == pytest.approx(2.0e-9)
-    assert passives.le == pytest.approx(0.12e-9)
-    assert passives.emitter_route == pytest.approx(0.103e-9)
-    assert passives.rf_in_load == pytest.approx(40e-15)
-    assert "base_in" in loads
+    assert passives.le == pytest.approx(0.15e-9)
+    assert passives.emitter_route == pytest.approx(0.07e-9)
+    assert passives.rf_in_load == pytest.approx(33e-15)
+    assert loads["base_in"] == "15f"
+    assert passives.parameter_line == ".param lb=2e-09 le=1.5e-10 lroute_emit=4e-11 lroute_degen=3e-11"
+
+
+def test_top_level_parameter_overrides_follow_the_expressions():
+    passives, _ = model_bench.top_level(CASES / "top_level.spice", overrides={"lb_bond": "0"})
+    assert passives.lb == pytest.approx(2.4e-9)
+    assert passives.instance_parameters == "lb_bond=0"
+    with pytest.raises(model.ModelError):
+        model_bench.top_level(CASES / "top_level.spice", overrides={"lx": "1n"})
+
+
+def test_project_top_level_is_read():
+    passives, loads = model_bench.top_level()
+    assert passives.lb > 0 and passives.le > 0 and passives.rf_in_load > 0
+    assert {"rf_in", "rf_out", "base_in"} <= loads.keys()
+
+
+@pytest.mark.parametrize("expression, expected", [("{lb - lb_bond}", 2.0e-9), ("0.5n", 0.5e-9), ("{2 * le + 1n}", 1.3e-9),
+                                                  ("{-lb_bond / 2}", -0.2e-9), ("1e-9", 1e-9)])
+def test_spice_expressions_are_evaluated(expression, expected):
+    numbers = {"lb": 2.4e-9, "lb_bond": 0.4e-9, "le": 0.15e-9}
+    assert model_bench.evaluate(expression, numbers) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("expression", ["{lb ** 2}", "{lx + 1n}", "{lb / 0}", "{lb +}", "{sqrt(lb)}"])
+def test_spice_expressions_that_cannot_be_read_fail(expression):
+    with pytest.raises(model.ModelError):
+        model_bench.evaluate(expression, {"lb": 2.4e-9})
 
 
 def test_top_level_without_lb_fails(tmp_path):
     path = tmp_path / "top.spice"
-    path.write_text(".subckt finebias_lna a b\n+ le=0.1n lroute_emit=0 lroute_degen=0\n\ncw_rf_in rf_in gnd 40f\n.ends\n")
+    path.write_text((CASES / "top_level.spice").read_text().replace("xlb rf_in", "* xlb rf_in"))
     with pytest.raises(model.ModelError):
         model_bench.top_level(path)
+
+
+def test_top_level_reads_wire_loads_on_vss_only(tmp_path):
+    # a wire load still on gnd would be joined to node 0 by ngspice, so it is not read
+    path = tmp_path / "top.spice"
+    path.write_text((CASES / "top_level.spice").read_text().replace("cw_rf_in rf_in vss", "cw_rf_in rf_in gnd"))
+    with pytest.raises(model.ModelError):
+        model_bench.top_level(path)
+
+
+# ESD at the pads
+
+def parallel_rc_probe(f, conductance, capacitance, feed, temperature):
+    """Probe voltage and output noise of a conductance and capacitance fed through an ideal inductor."""
+    total = conductance + 2j * math.pi * f * capacitance + 1 / (2j * math.pi * f * feed)
+    noise = math.sqrt(4 * model.BOLTZMANN * temperature * conductance) / abs(total[-1])
+    return 1 / total, noise
+
+
+def test_esd_probe_gives_back_a_known_one_port():
+    f = np.array([1e8, 1e9, 5.9e9])
+    probe, noise = parallel_rc_probe(f, 2e-4, 100e-15, 1.0, 300.0)
+    y, current = model.esd_from_probe(f, probe, 1.0, 5.9e9, noise)
+    assert y.real == pytest.approx(np.full(3, 2e-4), rel=1e-6)
+    assert y.imag == pytest.approx(2 * math.pi * f * 100e-15, rel=1e-6)
+    assert current == pytest.approx(4 * model.BOLTZMANN * 300.0 * 2e-4, rel=1e-6)
+
+
+def test_esd_probe_without_the_noise_frequency_fails():
+    f = np.array([1e8, 1e9])
+    probe, noise = parallel_rc_probe(f, 2e-4, 100e-15, 1.0, 300.0)
+    with pytest.raises(model.ModelError):
+        model.esd_from_probe(f, probe, 1.0, 5.9e9, noise)
+
+
+def clamp(conductance=0.0, capacitance=0.0, current=0.0):
+    f = np.array([1e8, 1e9, 5.9e9, 2e10])
+    y = conductance + 2j * math.pi * f * capacitance
+    return model.EsdBlock(f=f, y=y, noise_f=5.9e9, noise_y=complex(y[2]), noise_current=current)
+
+
+def bare_passives():
+    # Lb of 1 fH keeps skrf's noise parameters finite and adds 4 micro-ohm
+    return model.Passives(lb=1e-15, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0)
+
+
+@pytest.mark.parametrize("resistance, factor", [(50.0, 2.0), (100.0, 1.5)])
+def test_noisy_clamp_at_the_input_sets_a_known_noise_figure(resistance, factor):
+    # A shunt R at 290 K across a 50 ohm source: F = 1 + 50 / R, S21 = 2 / (2 + 50 / R)
+    pad = clamp(conductance=1 / resistance, current=4 * model.BOLTZMANN * model.T0 / resistance)
+    front = model.front_end(F, bare_passives(), pad, model.T0, noise=True)
+    assert front.nf(50.0)[0].real == pytest.approx(factor, rel=1e-6)
+    assert abs(front.s[0, 1, 0]) == pytest.approx(2 / (2 + 50 / resistance), rel=1e-6)
+
+
+def test_clamp_capacitance_moves_the_input():
+    pad = clamp(capacitance=100e-15)
+    front = model.front_end(F, bare_passives(), pad)
+    expected = -1j * 2 * math.pi * 5.9e9 * 100e-15 * 50 / (2 + 1j * 2 * math.pi * 5.9e9 * 100e-15 * 50)
+    assert front.s[0, 0, 0] == pytest.approx(expected, abs=1e-5)
+
+
+def test_clamp_noise_is_known_at_its_own_frequency_only():
+    with pytest.raises(model.ModelError):
+        clamp(current=1e-24).network(np.array([5.8e9]), noise=True)
+    with pytest.raises(model.ModelError):
+        clamp().admittance(np.array([3e10]))
+
+
+@pytest.mark.parametrize("broken", ["nan", "negative noise", "negative conductance", "length"])
+def test_esd_block_rejects_garbled_results(broken):
+    f = np.array([1e8, 1e9, 5.9e9, 2e10])
+    arguments = dict(f=f, y=2j * math.pi * f * 1e-13, noise_f=5.9e9, noise_y=complex(0, 3.7e-3),
+                     noise_current=2e-25)
+    if broken == "nan":
+        arguments["noise_current"] = float("nan")
+    elif broken == "negative noise":
+        arguments["noise_current"] = -2e-25
+    elif broken == "negative conductance":
+        arguments["y"] = arguments["y"] - 1e-3
+    else:
+        arguments["y"] = arguments["y"][:3]
+    with pytest.raises(model.ModelError):
+        model.EsdBlock(**arguments)
+
+
+def test_missing_clamp_result_fails():
+    with pytest.raises(model.ModelError):
+        model.Pads(rf_in=clamp(), rf_out=None)
+    with pytest.raises(model.ModelError):
+        model.front_end(F, bare_passives(), None)
+
+
+def test_esd_tables_missing_fail(tmp_path):
+    with pytest.raises(SimulationError):
+        model_bench.esd_blocks(tmp_path, {"esd_rf_in_noise_v": 1e-9, "esd_rf_out_noise_v": 1e-9})
+
+
+def test_esd_tables_without_noise_figure_fail(tmp_path):
+    header = " frequency v(probe_rf_in) v(probe_rf_in) v(probe_rf_out) v(probe_rf_out)\n"
+    rows = {"sweep": [1e8, 1e9, 2e10], "band": [5.85e9, 5.925e9], "point": [5.9e9]}
+    for part, frequencies in rows.items():
+        lines = [f" {f:g} 0 {-1 / (2 * math.pi * f * 1e-13):g} 0 {-1 / (2 * math.pi * f * 1e-13):g}"
+                 for f in frequencies]
+        (tmp_path / f"esd_{part}.txt").write_text(header + "\n".join(lines) + "\n")
+    pads = model_bench.esd_blocks(tmp_path, {"esd_rf_in_noise_v": 1e-9, "esd_rf_out_noise_v": 1e-9})
+    assert pads.rf_out.noise_y.imag == pytest.approx(2 * math.pi * 5.9e9 * 1e-13, rel=1e-4)
+    with pytest.raises(SimulationError):
+        model_bench.esd_blocks(tmp_path, {"esd_rf_in_noise_v": 1e-9})
