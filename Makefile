@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELLS := lna_core lna_load trim_dac strongarm_latch
+CELLS := lna_core lna_load trim_dac strongarm_latch rf_esd
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := nx_sweep sp noise op startup model
@@ -18,7 +18,7 @@ TYPICAL_BENCHES := nx_sweep sp noise op startup model
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners two-tone datasheet-tables pending clean
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners two-tone input-limit route-inductance ground-sweep datasheet-tables pending clean
 
 help: ## list the targets
 	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-14s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
@@ -141,9 +141,43 @@ model-corners: all layout ## the whole model at the five corners, with the trim 
 	$(PYTHON) -m finebias.records corners build/records/model_corners doc/records/model_corners.csv \
 	  --plot doc/trim_distribution.png
 
-two-tone: all layout ## one two-tone transient of the whole LNA at tt, into doc/records
-	$(SIGNOFF) sim $(RECORDS) two_tone --corner tt --out build/records/two_tone; \
+two-tone: all layout ## two-tone IIP3 of the whole LNA beside the model's at tt and fast_cold, into doc/records
+	$(SIGNOFF) sim $(RECORDS) two_tone --corner tt,fast_cold -j 2 --out build/records/two_tone; \
 	$(PYTHON) -m finebias.records two_tone build/records/two_tone doc/records/two_tone.csv
+
+# The stepped tone at the five corners at 2.7 V and at the slow ones at 2.4 V, then the lowest of
+# them again with the tone ramped over 20 ns. The folder is emptied first so that no ramped run of an
+# earlier worst corner is read.
+INPUT_LIMIT := build/records/input_limit
+# more signoff sim options, for example --schematic
+INPUT_LIMIT_OPTIONS ?=
+
+input-limit: all layout ## largest 5.9 GHz tone with every HBT at 1.5 V or less, by corner and supply, into doc/records
+	rm -rf $(INPUT_LIMIT)
+	@status=0; \
+	$(SIGNOFF) sim $(RECORDS) input_limit --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=2.7 \
+	  --at ramp_ns=0 -j 2 $(INPUT_LIMIT_OPTIONS) --out $(INPUT_LIMIT)/high || status=1; \
+	$(SIGNOFF) sim $(RECORDS) input_limit --corner slow_cold,slow_hot --at vdd=2.4 --at ramp_ns=0 \
+	  -j 2 $(INPUT_LIMIT_OPTIONS) --out $(INPUT_LIMIT)/low || status=1; \
+	worst=$$($(PYTHON) -m finebias.input_limit worst $(INPUT_LIMIT)/high $(INPUT_LIMIT)/low) && \
+	  { $(SIGNOFF) sim $(RECORDS) input_limit --corner $${worst% *} --at vdd=$${worst#* } --at ramp_ns=20 \
+	  $(INPUT_LIMIT_OPTIONS) --out $(INPUT_LIMIT)/ramped || status=1; }; \
+	$(PYTHON) -m finebias.input_limit table doc/records/input_limit.csv --stepped $(INPUT_LIMIT)/high \
+	  $(INPUT_LIMIT)/low --ramped $(INPUT_LIMIT)/ramped || status=1; \
+	exit $$status
+
+route-inductance: all layout ## the RF rows with the emitter routes at half and 1.5 times their estimate, into doc/records
+	$(SIGNOFF) sim $(RECORDS) route_inductance --corner slow_hot,fast_cold -j 2 --out build/records/route_inductance; \
+	$(PYTHON) -m finebias.records route build/records/route_inductance doc/records/route_inductance.csv
+
+# Every ground downbond's inductance swept at the two corners where K and mu are least
+GROUND_STEPS := 0,0.05n,0.1n,0.15n,0.2n,0.25n,0.3n,0.35n,0.4n,0.45n,0.5n,0.55n,0.6n,0.65n,0.7n,0.75n,0.8n,0.85n,0.9n,0.95n,1n
+
+ground-sweep: all layout ## the largest ground-wire inductance with K and mu above 1, into doc/records
+	rm -rf build/records/ground_sweep
+	$(SIGNOFF) sim $(CONFIG) package --corner fast_cold,slow_hot --at lgnd=$(GROUND_STEPS) \
+	  -j 4 --out build/records/ground_sweep; \
+	$(PYTHON) -m finebias.ground_sweep build/records/ground_sweep doc/records/ground_inductance.csv
 
 # Tables of the datasheet, from the last whole sign-off run and the records
 datasheet-tables: ## doc/datasheet_*.inc from build/signoff/finebias_lna and doc/records

@@ -1,5 +1,5 @@
 """Tables and plots of the records run outside CI: the model over supply and temperature, the model at
-the corners with its trim distribution, and the whole LNA's two-tone run."""
+the corners with its trim distribution, the whole LNA's two-tone run and the route-inductance spread."""
 
 import argparse
 import csv
@@ -11,12 +11,15 @@ import numpy as np
 from .spice import figures_in
 
 SWEEP_COLUMNS = ["vdd", "temp", "model_code", "nf_model_db", "nf_transistors_db", "nf_error_db", "s21_db",
-                 "s11_db", "k_min", "iip3_dbm", "iip3_core_run_dbm"]
+                 "s11_db", "k_min", "iip3_dbm", "im3_slope"]
 CORNER_COLUMNS = ["corner", "model_code", "nf_model_db", "nf_transistors_db", "nf_error_db", "s21_db", "s11_db",
-                  "s22_db", "k_min", "mu_min", "iip3_dbm", "iip3_core_run_dbm", "untrimmed_error_pct",
+                  "s22_db", "k_min", "mu_min", "iip3_dbm", "im3_slope", "untrimmed_error_pct",
                   "trim_nominal_error_pct", "trim_mean_pct", "trim_3sigma_pct", "trim_low_pct", "trim_high_pct",
                   "trim_worst_pct", "gain_sigma_pct", "offset_sigma_mv", "latch_sigma_mv"]
-TWO_TONE_COLUMNS = ["run", "iip3_dbm", "iip3_m25_dbm", "tone_gain_db", "im3_slope"]
+TWO_TONE_COLUMNS = ["run", "core", "level_low_dbm", "level_high_dbm", "trim_code", "iip3_dbm", "im3_slope", "gain_slope",
+                    "tone_gain_db", "model_code", "model_iip3_dbm", "model_im3_slope", "model_tone_gain_db",
+                    "iip3_difference_db"]
+TWO_TONE_NEEDED = ["iip3_dbm", "im3_slope", "tone_gain_db", "model_iip3_dbm", "iip3_difference_db"]
 
 
 class RecordError(RuntimeError):
@@ -144,18 +147,64 @@ def corners(folder, table, plot):
 
 
 def two_tone(folder, table):
+    """The whole LNA's two-tone intercept beside the model's at each corner run.
+
+    The whole LNA's figures print first, so a run whose model failed keeps them, and its status
+    gives the last line of the log.
+    """
     rows = []
+    core = core_netlist(folder)
     for name, values, note in runs(folder, "two_tone"):
-        row = dict(values, run=name)
-        row["status"] = status(values, ["iip3_dbm", "tone_gain_db"], note)
+        row = dict(values, run=name, core=core)
+        row["status"] = status(values, TWO_TONE_NEEDED, note)
+        if row["status"] != "ok" and not note:
+            row["status"] += f" ({last_line(Path(folder) / 'spec' / 'two_tone' / name)})"
         rows.append(row)
+    order = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    rows.sort(key=lambda row: order.index(row["run"]) if row["run"] in order else len(order))
     write_table(table, TWO_TONE_COLUMNS, rows)
     return rows
 
 
+ROUTE_PERCENTS = [50, 100, 150]
+ROUTE_FIGURES = ["route_nh", "s21_min_db", "s11_max_db", "k_min", "mu_min", "nf_db"]
+ROUTE_COLUMNS = ["corner", "core", "route_percent"] + ROUTE_FIGURES
+
+
+def route(folder, table):
+    """The RF rows with the drawn routes at half, one and one and a half times their estimate."""
+    rows = []
+    core = core_netlist(folder)
+    for name, values, note in runs(folder, "route_inductance"):
+        for percent in ROUTE_PERCENTS:
+            row = {"corner": name, "core": core, "route_percent": percent}
+            row.update({figure: values[f"{figure}_{percent}"] for figure in ROUTE_FIGURES
+                        if f"{figure}_{percent}" in values})
+            row["status"] = status(row, ROUTE_FIGURES, note)
+            rows.append(row)
+    write_table(table, ROUTE_COLUMNS, rows)
+    return rows
+
+
+def core_netlist(folder):
+    """Whether a signoff sim folder simulated the extracted core or its schematic."""
+    netlists = [path.name for path in (Path(folder) / "netlists").glob("lna_core.*")]
+    if not netlists:
+        return "unknown"
+    return "schematic" if netlists == ["lna_core.schematic.spice"] else "extracted"
+
+
+def last_line(run):
+    for log in (run / "command.log", run / "post.log", run / "run.log"):
+        if log.exists():
+            lines = [line for line in log.read_text().splitlines() if line.strip()]
+            return lines[-1][:160] if lines else "empty log"
+    return "no log"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["sweep", "corners", "two_tone"])
+    parser.add_argument("record", choices=["sweep", "corners", "two_tone", "route"])
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("table", help="CSV to write")
     parser.add_argument("--plot", help="PNG to write")
@@ -164,6 +213,8 @@ def main(argv=None):
         rows = sweep(args.folder, args.table, args.plot)
     elif args.record == "corners":
         rows = corners(args.folder, args.table, args.plot)
+    elif args.record == "route":
+        rows = route(args.folder, args.table)
     else:
         rows = two_tone(args.folder, args.table)
     failed = [row for row in rows if row["status"] != "ok"]
