@@ -33,16 +33,39 @@ def fatal_lines(log):
     """Lines of an ngspice log that void the run.
 
     A singular matrix at the start of an operating point is mended by gmin stepping, so only
-    singular-matrix warnings that outnumber the completed steppings count.
+    singular-matrix warnings that outnumber the completed steppings count. ngspice tries dynamic
+    gmin stepping, then true gmin stepping, then source stepping, and a rung that fails is mended
+    when a later rung of the same ladder completes. A failed rung that no later rung of its ladder
+    mends, and a failed source stepping, void the run.
     """
     fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|timestep too small|no convergence|aborted|stepping failed", line, re.I)
+             if re.search(r"\berror\b|timestep too small|no convergence|aborted", line, re.I)
              and "osdi" not in line.lower()]
+    fatal += unmended_steppings(log)
     singular = len(re.findall(r"singular matrix", log, re.I))
     mended = len(re.findall(r"(gmin|source) stepping completed", log, re.I))
     if singular > mended:
         fatal.append(f"{singular} singular-matrix warnings, {mended} completed steppings")
     return fatal
+
+
+def unmended_steppings(log):
+    """Failed stepping lines that no later rung of the same ladder completed."""
+    unmended, failed = [], []
+    for line in log.splitlines():
+        if "osdi" in line.lower():
+            continue
+        if re.search(r"starting dynamic gmin stepping", line, re.I):
+            unmended += failed
+            failed = []
+        elif re.search(r"stepping failed", line, re.I):
+            failed.append(line)
+            if re.search(r"source stepping failed", line, re.I):
+                unmended += failed
+                failed = []
+        elif re.search(r"(true gmin|source) stepping completed", line, re.I):
+            failed = []
+    return unmended + failed
 
 
 def run(deck, folder, name, timeout=600):

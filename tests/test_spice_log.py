@@ -26,3 +26,30 @@ def test_failed_stepping_fails():
 
 def test_osdi_error_text_is_not_a_failure():
     assert fatal_lines("OSDI: error count 0 in r3_cmc\n") == []
+
+
+LADDER = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+"""
+
+
+def test_gmin_failure_mended_by_source_stepping_passes():
+    log = LADDER + "Note: Source stepping completed\nNote: Starting dynamic gmin stepping\n" \
+        "Note: Dynamic gmin stepping completed\n"
+    assert fatal_lines(log) == []
+
+
+def test_failed_source_stepping_fails():
+    assert len(fatal_lines(LADDER + "Warning: source stepping failed\n")) == 3
+
+
+def test_ladder_left_unfinished_fails():
+    assert len(fatal_lines(LADDER)) == 2
+
+
+def test_failure_is_not_mended_by_the_next_ladder():
+    log = LADDER + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert len(fatal_lines(log)) == 2
