@@ -21,6 +21,12 @@ RESULT_ROWS = [
     ("s11_band", "S11 in band, greatest", "extracted", 1),
     ("rollett_k", "Rollett K, 0.1 to 20 GHz, least", "extracted", 1),
     ("stability_mu", "mu, 0.1 to 20 GHz, least", "extracted", 3),
+    ("package_s21", "S21 in band in the package, least", "extracted", 2),
+    ("package_nf", "NF at 5.9 GHz in the package, .noise estimate", "extracted", 2),
+    ("package_s11", "S11 in band in the package, greatest", "extracted", 1),
+    ("package_k", "Rollett K in the package, 0.1 to 20 GHz, least", "extracted", 2),
+    ("package_mu", "mu in the package, 0.1 to 20 GHz, least", "extracted", 3),
+    ("ground_return", "DC drop across each ground downbond (uV)", "extracted", 1),
     ("vce_op", "VCE at the operating point, worst of codes and 2.4 and 2.7 V", "extracted", 2),
     ("vce_startup", "VCE through power-up, trim and tones", "extracted", 2),
     ("vce_startup_high_supply", "the same at 2.7 V", "extracted", 2),
@@ -49,7 +55,7 @@ MODEL_FIGURES = [
     ("core_nfmin_db", "core two-port NFmin (dB)", 2),
     ("core_ropt_ohm", "core two-port Ropt (ohm)", 1),
     ("iip3_dbm", "IIP3, model (dBm)", 2),
-    ("iip3_core_run_dbm", "IIP3 of the core's own two-tone run (dBm)", 2),
+    ("input_transfer_error_db", "drive at the core input, transient less linear model (dB)", 3),
     ("trim_code", "trimmed code", 0),
     ("trim_nominal_error_pct", "trimmed current without mismatch (%)", 2),
     ("trim_mean_pct", "trimmed current, mean of 10,000 draws (%)", 2),
@@ -232,12 +238,22 @@ def records_tables(folder):
                       ["vcc (V)", "Temperature (C)", "NF, model (dB)", "NF, transistors (dB)",
                        "S21, model (dB)", "IIP3, model (dBm)", "Status"], rows)
     tone = read_csv(Path(folder) / "two_tone.csv")
-    rows = [[row["run"], row["iip3_dbm"], row["iip3_m25_dbm"], row["tone_gain_db"], row["im3_slope"],
-             row["status"]] for row in tone]
-    text += "\n" + list_table("Two-tone transient of the whole LNA at tt (make two-tone)",
-                              ["Run", "IIP3 from -30 dBm tones (dBm)", "IIP3 from -25 dBm tones (dBm)",
-                               "Gain at -30 dBm (dB)", "IM3 slope (dB/dB)", "Status"], rows)
+    rows = [[row["run"], row["core"], row["iip3_dbm"], row["model_iip3_dbm"], row["iip3_difference_db"],
+             row["im3_slope"], row["status"]] for row in tone]
+    text += "\n" + list_table("Two-tone IIP3 of the whole LNA beside the model's, tones at -45 and -40 dBm (make two-tone)",
+                              ["Corner", "Core", "IIP3, whole LNA (dBm)", "IIP3, model (dBm)",
+                               "Model less whole LNA (dB)", "IM3 slope (dB/dB)", "Status"], rows)
     return text
+
+
+def input_limit_table(folder):
+    limit = read_csv(Path(folder) / "input_limit.csv")
+    rows = [[row["corner"], row["vdd"], row["tone"], row["trim_code"], row["input_limit_dbm"],
+             row["vce_at_limit_v"], row["vce_above_limit_v"], row["core_shift_pct"], row["status"]]
+            for row in limit]
+    return list_table("Largest 5.9 GHz tone with every HBT at 1.5 V or less (make input-limit)",
+                      ["Corner", "vcc (V)", "Tone", "Code", "Level (dBm)", "VCE peak there (V)",
+                       "VCE peak 0.5 dB above (V)", "Core current shift there (%)", "Status"], rows)
 
 
 def main(argv=None):
@@ -254,9 +270,11 @@ def main(argv=None):
         "datasheet_model.inc": model_table(args.run),
         "datasheet_flow.inc": flow_table(args.run),
         "datasheet_records.inc": records_tables(args.records),
+        "datasheet_input_limit.inc": input_limit_table(args.records),
     }
+    records = ("datasheet_records.inc", "datasheet_input_limit.inc")
     for name, text in outputs.items():
-        source = args.name if name != "datasheet_records.inc" else f"the CSV files in {args.records}"
+        source = args.name if name not in records else f"the CSV files in {args.records}"
         (out / name).write_text(generated_header(source) + text)
         print(f"wrote {out / name}")
     return 0

@@ -69,3 +69,18 @@ def test_worst_of_several_conditions_in_both_orders():
     assert datasheet_tables.worst([15.5, 14.2], (12, None, False)) == 14.2
     assert datasheet_tables.worst([-0.8, 0.4], (-5, 5, False)) == -0.8
     assert datasheet_tables.worst([0.4, -4.9], (-5, 5, False)) == -4.9
+
+
+def test_input_limit_table_keeps_each_run(tmp_path):
+    (tmp_path / "input_limit.csv").write_text(
+        "corner,vdd,tone,core,trim_code,input_limit_dbm,vce_at_limit_v,vce_above_limit_v,core_quiet_ma,"
+        "core_limit_ma,core_shift_pct,trials,status\n"
+        "tt,2.7,stepped,extracted,31,-18.5,1.472,1.501,2.489,2.713,9.002,6,ok\n"
+        "slow_cold,2.4,stepped,extracted,32,,,,2.489,,,5,undecided: -5 dBm still passes\n")
+    text = datasheet_tables.input_limit_table(tmp_path)
+    assert "-18.5" in text and "undecided: -5 dBm still passes" in text
+
+
+def test_input_limit_table_without_its_record_fails(tmp_path):
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.input_limit_table(tmp_path)
