@@ -18,7 +18,7 @@ VCE2 is expected with slow transistors at 2.7 V, which no locked corner holds.
 The latch and the DAC's level shifters run from vdd_logic, which is 1.08 V at
 low supply, where slow, cold MOS is slowest and fast, hot MOS leaks most.
 
-We run each block's shortest testbench once at every crossing. The
+Each block's shortest testbench is run once at every crossing. The
 configuration is crossings/crossings.toml, which lives outside signoff/ so
 that CI does not run it. Its rows are the project's own copies of the locked
 rows, with the same figures and bounds. The drawn core is simulated from its
@@ -144,12 +144,12 @@ which ended with SIGNOFF PASS. Every figure comes from lna_core simulated from t
      - ``core_ratio``
      - ≥ 4.85, ≤ 5.15
      - \ 
-     - 4.964
+     - 4.965
      - 4.986
-     - 4.968
-     - 4.901
-     - 4.932
-     - 4.994
+     - 4.969
+     - 4.9
+     - 4.933
+     - 4.993
      - met
    * - ``dac_range_low``
      - ``dac``
@@ -276,34 +276,34 @@ which ended with SIGNOFF PASS. Every figure comes from lna_core simulated from t
      - ``sp``
      - ≥ 12
      - dB
-     - 15.67
-     - 14.84
-     - 15.74
-     - 14.33
-     - 13.92
-     - 16.75
+     - 16.35
+     - 15.01
+     - 16.42
+     - 14.88
+     - 14.31
+     - 17.37
      - met
    * - ``s11_band``
      - ``sp``
      - ≤ -8
      - dB
-     - -19.66
-     - -13.05
-     - -20.11
-     - -13.91
-     - -16.21
-     - -15.14
+     - -16.46
+     - -9.924
+     - -16.56
+     - -12.34
+     - -13.65
+     - -11.56
      - met
    * - ``rollett_k``
      - ``sp``
      - ≥ 1
      - \ 
-     - 26.18
-     - 32.24
-     - 26.62
-     - 20.06
-     - 29.78
-     - 28.21
+     - 34.07
+     - 45.91
+     - 34.47
+     - 29.98
+     - 40.49
+     - 37.73
      - met
    * - ``stability_mu``
      - ``sp``
@@ -323,7 +323,7 @@ which ended with SIGNOFF PASS. Every figure comes from lna_core simulated from t
      - 1.014
      - 1.036
      - 1.177
-     - 1.151
+     - 1.15
      - 1.084
      - 1.072
      - met
@@ -331,6 +331,75 @@ which ended with SIGNOFF PASS. Every figure comes from lna_core simulated from t
 Every row was met at every crossing.
 
 .. crossings table end
+
+Emitter route inductance
+------------------------
+
+Magic extracts no inductance, so the drawn emitter routes inside the core
+are a hand estimate (layout/README.md): 0.058 nH for lroute_emit, with the
+collector feed's coupling, and 0.027 nH for lroute_degen. To see what an
+error in that estimate costs, ``make route-inductance`` reruns the RF rows
+with both routes at half and one and a half times the estimate, at slow_hot
+and fast_cold (benches/route_inductance.sp, extracted core, ports of 50 ohm
+and no package; doc/records/route_inductance.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Routes (nH)
+     - S21, least (dB)
+     - S11, greatest (dB)
+     - K, least
+     - mu, least
+     - NF (dB)
+   * - slow_hot
+     - 0.043
+     - 15.23
+     - -10.2
+     - 35.2
+     - 1.061
+     - 2.35
+   * - slow_hot
+     - 0.085
+     - 14.80
+     - -12.3
+     - 29.5
+     - 1.061
+     - 2.36
+   * - slow_hot
+     - 0.128
+     - 14.37
+     - -14.6
+     - 26.0
+     - 1.061
+     - 2.38
+   * - fast_cold
+     - 0.043
+     - 17.22
+     - -10.8
+     - 58.0
+     - 1.076
+     - 1.08
+   * - fast_cold
+     - 0.085
+     - 16.43
+     - -12.1
+     - 55.3
+     - 1.076
+     - 1.09
+   * - fast_cold
+     - 0.128
+     - 15.69
+     - -12.1
+     - 54.8
+     - 1.076
+     - 1.10
+
+Every row holds across the spread. Each 0.04 nH moves S21 by about 0.4 dB
+at slow_hot and 0.75 dB at fast_cold, and S11 by about 2 dB at slow_hot.
+The package testbench was not rerun with the spread. There S21 at slow_hot
+has about 1 dB of margin, which 0.04 nH more would cut to about 0.6 dB.
 
 What was not run
 ----------------

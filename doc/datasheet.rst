@@ -12,22 +12,26 @@ that current against a reference current that the host chip supplies.
 
 .. code-block:: text
 
-    vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ── rf_out
-         │ cascode-base │              └ 10 pF
+    vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ──┬─ rf_out (pad, ESD)
+         │ cascode-base │              └ 10 pF                 └ 1.5 k
          │ stack + decap└─────────────── Q2
-    rf_in ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
-                      │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF) ─ gnd
-                    R_iso (5 k)
-                      │ bias line, decoupled
-    iref ─ trim_dac ─ ibias ─┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ gnd
-             │  ▲ code[5:0]                                    │
-             └─ ref ─ R_ref ─ gnd ─────────── strongarm_latch ─┘─ comp ─ trim_sar
+         └ R_damp ─ C_vcc (25 pF)
+    rf_in (pad, ESD) ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
+                                 │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF) ─ vss
+                               R_iso (5 k)
+                                 │ bias line, decoupled
+    iref ─ trim_dac ─ ibias ─────┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ vss
+             │  ▲ code[5:0]                                           │
+             └─ ref ─ R_ref ─ vss ─────────── strongarm_latch ───────┘─ comp ─ trim_sar
 
-The IP is delivered as four analog leaf cells and one logic block. lna_core
+The IP is delivered as five analog leaf cells and one logic block. lna_core
 (both HBTs, the replica mirror, the bias resistors, the cascode-base stack
 and the decoupling) is drawn and signed off from its extracted layout.
-lna_load, trim_dac and strongarm_latch are schematics, and trim_sar is RTL
-that has been taken through the kit's stock OpenROAD flow. Lb, Le and Lc are
+lna_load, trim_dac, strongarm_latch and rf_esd (the kit's 2 kV diodes at each
+RF pad) are schematics, and trim_sar is RTL that has been taken through the
+kit's stock OpenROAD flow. The IP has one ground, vss, on which C_E and every
+decap return, so the RF loop closes on chip. It is bonded to the package's
+ground through eight paralleled downbonds. Lb, Le and Lc are
 not part of the IP. They are lumped models of Q 10 at 5.9 GHz (an ideal L in
 series with 2π·5.9 GHz·L/10), because the kit has no inductor model. The
 integrator must supply them (see Integration).
@@ -50,18 +54,22 @@ Pins
      - supply
      - 1.2 V (1.08 to 1.32 V)
      - latch and SAR, and the DAC's code inputs
-   * - gnd
+   * - vss
      - ground
-     - 0 V
-     - every return, substrate ties and the C_E bottom plates
+     - 0 V, eight downbonds
+     - every return, substrate ties, the C_E bottom plates and every decap.
+       The RF loop closes on this net, so it must leave the chip through
+       eight paralleled downbonds (or as many pads bonded to the paddle),
+       never through a pin of its own for any block
    * - rf_in
      - input
      - RF, 50 ohm, held at 0 V DC through Lb
-     - LNA input, through the external Lb (2.0 nH) to the on-chip Cb
+     - LNA input pad with its ESD diodes, through Lb (2.0 nH, the input
+       bond wire included) to the on-chip Cb
    * - rf_out
      - output
      - RF, 50 ohm, DC blocked on chip
-     - LNA output
+     - LNA output pad with its ESD diodes
    * - iref
      - input
      - 100 uA into the pin (the pin sits at 1.02 V at tt)
@@ -183,13 +191,107 @@ devices are silent in transient.
 
 The second table comes from the start-up testbench's 20 mismatch samples of
 the bias path (fixed seeds, extracted core) at tt and fast_hot. The trim
-takes the spread before trim, with its offset of up to 2.15% at fast_hot,
+takes the spread before trim, whose mean is 2.03% high at fast_hot,
 down to a spread whose mean lies within 0.35% of 2.5 mA. The model's
 prediction of the same spread over 10,000 draws is in the Model section.
 
 .. image:: datasheet_sparams.png
 
 .. image:: datasheet_nf.png
+
+Package
+~~~~~~~
+
+The package testbench (benches/package.sp) bonds the IP as an integrator
+would and runs at every corner. Its rows are in the results table above
+(package_s21, package_s11, package_nf, package_k, package_mu and
+ground_return). With the package, S21 is least at slow_hot (13.06 dB), and
+K is least there too, 1.35 at the top of the sweep (20.0 GHz in a copy of
+the package deck at slow_hot that prints where K is least).
+
+.. list-table:: Package model of the package testbench
+   :header-rows: 1
+
+   * - Part
+     - Model
+   * - vss
+     - eight downbonds of 0.5 nH and 0.1 ohm each, neighbours coupled by 0.3
+   * - vcc, vdd_logic, iref, strobe and code[5:0]
+     - one wire each, 0.5 nH and 0.1 ohm, with the source on the board side
+   * - rf_in and rf_out
+     - one wire each, 0.5 nH and 0.1 ohm, the 50 ohm ports on the board side.
+       The input wire is part of Lb, so the lumped Lb is 1.5 nH there
+   * - Rail clamp of the pad ring
+     - 1 pF from vcc to vss on chip, an estimate (the kit's I/O clamp has 64
+       sg13_hv NMOS of 4.4 by 0.6 um across the rails, whose junctions and
+       overlaps give a few hundred fF, and its trigger adds more)
+
+The downbonds add about 0.095 nH to the emitter loop, because the current
+that the output delivers to its load comes back through them, and the
+lumped Le (0.09 nH) is set with that in place. ``make ground-sweep`` sweeps
+the inductance of every ground downbond from 0 to 1 nH at fast_cold and
+slow_hot (doc/records/ground_inductance.csv, extracted core). K and mu stay
+above 1 up to 0.75 nH a wire at fast_cold and 0.9 nH at slow_hot, so the
+largest ground inductance is 0.75 nH on each of the eight downbonds. This is
+a record beside the package rows, which hold at 0.5 nH, and never a
+substitute for them.
+
+ESD
+~~~
+
+Each RF pad carries the kit's diodevdd_2kv (pad to vcc) and diodevss_2kv
+(vss to pad), about 51 fF with 6 to 8 ohm in series, and the pad's own metal,
+an 80 um pad of TopMetal2 over TopMetal1 estimated at 48 fF to substrate.
+Both are in every testbench, and the input match is set with them. They cost
+0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise
+testbench, which shrinks the diodes and the pad metal at the same match).
+
+.. list-table:: 2 kV zap paths
+   :header-rows: 1
+
+   * - Zap
+     - Current path
+   * - rf_in or rf_out positive to vss
+     - diodevdd forward into vcc, then the pad ring's vcc-to-vss clamp
+   * - rf_in or rf_out negative to vss
+     - diodevss forward from vss
+   * - rf_in or rf_out positive to vcc
+     - diodevdd forward
+   * - rf_in or rf_out negative to vcc
+     - the pad ring's vcc-to-vss clamp, then diodevss forward
+
+Two of the paths pass the rail clamp, which the IP does not contain. The
+chip's pad ring must supply a vcc-to-vss clamp rated for 2 kV HBM (the
+kit's I/O library has one in its power pads). Without it a positive zap
+charges the IP's decaps and raises vcc until the substrate diode breaks down
+near 10 V, far beyond the core's and the DAC's ratings. The IP has a single
+ground, so no diodes are needed between grounds.
+
+Input level
+~~~~~~~~~~~
+
+The rated input is -20 dBm at 5.9 GHz. The VCE rows hold at that level at
+every corner, slow process at 2.7 V included (vce_startup and
+vce_startup_high_supply). ``make input-limit``
+(benches/input_limit.sp, outside CI) holds the trimmed code and bisects the
+level of a 5.9 GHz tone from 50 ohm at the rf_in pad, with no package, to
+0.5 dB between -25 and -5 dBm, for
+the largest level at which no HBT exceeds 1.5 V in a 40 ns transient with
+4 ps steps. It runs the five corners at 2.7 V and the slow corners at 2.4 V
+with the tone stepped on, then the lowest of them with the tone ramped over
+20 ns (doc/records/input_limit.csv, extracted core).
+
+.. include:: datasheet_input_limit.inc
+
+The least level is -19.5 dBm, at fast_cold and 2.7 V with the tone stepped
+on. There Q2 peaks at 1.485 V (1.513 V 0.5 dB higher), and the core current
+settles 10.4% above its value without the tone, a shift that the replica
+does not see. Above -19.5 dBm at 5.9 GHz the integrator must protect or
+disable the LNA, for example with a limiter ahead of rf_in or by switching
+the LNA off while its own transmitter sends. The rating of -20 dBm lies
+0.5 dB below it. Ramped over 20 ns, the same tone reaches -14 dBm, so the
+overshoot at a stepped tone's onset sets the limit. At 2.4 V the slow
+corners reach -14 dBm.
 
 Emitter sizing
 ~~~~~~~~~~~~~~
@@ -223,14 +325,20 @@ simulates the blocks and then builds the LNA from them.
      - Le (Q 10, with the drawn routes) closes the emitter port through
        the correlation-matrix algebra; the extractor gives the two-port's
        noise block
-   * - Lb and the rf_in wire load
-     - none (Q-10 lumped networks)
-     - cascaded ahead of the core by scikit-rf's noise-correlation algebra
+   * - ESD and pad at rf_in and rf_out
+     - rf_esd at each pad, fed through a 1 H choke from 0.1 to 20 GHz, with
+       its DC level and its noise voltage in .noise
+     - a noisy shunt admittance at each pad
+   * - Lb
+     - none (a Q-10 lumped network)
+     - cascaded with the input pad's shunt ahead of the core by scikit-rf's
+       noise-correlation algebra
    * - Linearity
-     - a two-tone run of the core with its load (5.9 and 5.95 GHz, -30 dBm a
-       tone, through Lb)
-     - the intercept is found as an amplitude at the core's input node and
-       referred to the source through the linear model's voltage transfer
+     - two-tone runs of the core with its load (5.9 and 5.95 GHz, -45 and
+       -40 dBm a tone, through Lb), where the IM3 slope is 3
+     - the intercept is fitted over the two levels as an amplitude at the
+       core's input node and referred to the source through the linear
+       model's voltage transfer
    * - Trim
      - DAC code transfer (64 operating points); 20 seeded mismatch samples of
        the bias path and of the latch's preamplifier
@@ -245,7 +353,7 @@ is left out. At tt the model's latch sigma is 0.74 mV, against 0.71 mV
 from the latch_offset testbench's 20 samples of the whole latch. The model
 then gives NF, S21, S11, S22, K and mu, IIP3, and the residual trim error
 with its mean and 3-sigma spread. Its NF agrees with the whole LNA's .noise,
-run in the same testbench at the same corner, within 0.0003 dB.
+run in the same testbench at the same corner, within 0.0002 dB.
 
 .. include:: datasheet_model.inc
 
@@ -255,21 +363,25 @@ Model records
 Records too long for CI use the model. ``make model-sweep`` runs the model's
 RF part over supply and temperature at tt (doc/records/model_sweep.csv), and
 ``make model-corners`` runs the whole model at the five corners with the
-trim distribution (doc/records/model_corners.csv). ``make two-tone`` runs one
-two-tone transient of the whole LNA at tt (doc/records/two_tone.csv).
+trim distribution (doc/records/model_corners.csv). ``make two-tone`` runs
+two-tone transients of the whole LNA at tt and fast_cold, with tones of -45
+and -40 dBm, beside the model built in the same run
+(doc/records/two_tone.csv).
 
 .. include:: datasheet_records.inc
 
-The whole LNA's two-tone transient at tt reads an IIP3 of -12.21 dBm from
--30 dBm tones, against -12.07 dBm from the model at the same corner. Between
--30 and -25 dBm a tone its IM3 rises by 2.66 dB for each dB, not 3, so terms
-above the third order already show at -25 dBm and the -30 dBm figure is the
-one to set beside the model. The model's IIP3 rises with temperature (from
--13.0 dBm at -40 C to -11.0 dBm at 105 C at tt) and hardly moves with the
-supply. The stretch row asks for -12 dBm or more, which the model meets at
-slow_hot and fast_hot but misses by 0.07 dB at tt, 0.17 dB at slow_cold and
-1.83 dB at fast_cold. doc/design_notes.rst records three attempts with a
-larger Le and why none was kept.
+The whole LNA's two-tone transients read an IIP3 of -13.09 dBm at tt and
+-14.92 dBm at fast_cold, and the model built in the same run reads the same
+to within 0.006 dB, with an IM3 slope of 3.00 and 2.99 between the two
+levels. The model's IIP3 rises with temperature (from -14.0 dBm at
+-40 C to -11.9 dBm at 105 C at tt) and hardly moves with the supply. The
+stretch row asks for -12 dBm or more, which the model meets only at
+slow_hot (-11.08 dBm) and misses by 1.09 dB at tt, 1.10 dB at slow_cold,
+0.64 dB at fast_hot and 2.92 dB at fast_cold (sign-off run). Before the
+package the model took IIP3 from one level of -30 dBm, already past the
+range where the IM3 slope is 3, and read -13.83 dBm at fast_cold.
+doc/design_notes.rst records three attempts with a larger Le and why none
+was kept.
 
 .. image:: model_sweep.png
 
@@ -302,34 +414,43 @@ rules finds no violation.
 Integration
 -----------
 
-Inductors. Lb (2.0 nH), Le (0.12 nH) and Lc (2.2 nH) are modelled at Q 10 at
-5.9 GHz, Lb from rf_in to the core's input, Le between the emit and degen
-pins of lna_core, and Lc inside lna_load. Their loss sets much of the result.
-Lb's loss is the largest single part of the NF. The model splits the NF by
-Friis into the front end (the rf_in wire load and Lb) and the core, and the
-front end takes 0.62 dB at tt and 0.72 dB at slow_hot (nf_front_share_db of
-the model testbench). Le's DC resistance is matched in the replica by RRET (3.26 ohm) on
-the assumption of 0.445 ohm, and Lc's Q together with the rsil de-Q sets the
-gain. An inductor of higher Q lowers the NF and raises the gain, and the
-rsil across Lc keeps K above 1. A different Le resistance shifts the trimmed
-current by about -0.1% for each 0.1 ohm above 0.445 ohm. The emitter loop
-inside the core adds 0.103 nH (estimated from the drawing, because Magic
-extracts no inductance), so the external Le is the rest of the loop's
-0.223 nH.
+Inductors. Lb (2.0 nH, of which the input bond wire is part), Le (0.09 nH)
+and Lc (2.2 nH) are modelled at Q 10 at 5.9 GHz, Lb from rf_in to the core's
+input, Le between the emit and degen pins of lna_core, and Lc inside
+lna_load. Their loss sets much of the result. Lb's loss is the largest single
+part of the NF. The model splits the NF by Friis into the front end (the
+rf_in pad with its ESD, and Lb) and the core, and the front end takes
+0.66 dB at tt and 0.77 dB at slow_hot (nf_front_share_db of the model
+testbench in the sign-off run). Le's DC
+resistance is matched in the replica by RRET (2.70 ohm) on the assumption of
+0.334 ohm (0.09 nH at Q 10), and Lc's Q together with the rsil de-Q sets the
+gain. An inductor of higher Q lowers the NF and raises the gain, and the rsil
+across Lc keeps K above 1. A different Le resistance shifts the trimmed
+current by about -0.1% for each 0.1 ohm above 0.334 ohm.
 
-Pads and ESD. No pad or ESD structure is in the IP or in any simulation here.
-The kit's bondpad model carries no capacitance. A pad and ESD diodes at
-rf_in add capacitance to ground ahead of Lb (commonly 100 fF or more), which
-detunes the input match, so Lb must be retuned with them in place, and their
-loss adds to the NF. The same applies at rf_out to the
-output match. vcc needs its own decoupling off the IP, and the 50 ohm
-environment must be kept to the pins.
+Emitter loop. The emitter loop holds the drawn routes inside the core
+(0.085 nH, estimated from the drawing with their return paths, because Magic
+extracts no inductance), the lumped Le, and about 0.095 nH from the ground
+downbonds, through which the output current returns. The lumped Le of
+0.09 nH is set for the eight downbonds of the package testbench. A package
+with fewer or longer ground wires adds more to the loop, so Le must shrink
+by as much; the package testbench with the integrator's wires is the check.
+
+Pads, ESD and supply. The RF pads' ESD diodes and the pads' metal are in
+the IP (rf_esd) and in every testbench. The rail clamp is not: the chip's
+pad ring must supply a vcc-to-vss clamp for 2 kV (see ESD). The supply decap
+on chip is damped by about 6.7 ohm in series, so vcc may be bonded with one
+wire, and the board needs its own decoupling at the vcc pin. The 50 ohm
+environment must be kept to the RF pins.
 
 What was not run
 ----------------
 
-No pad, ESD, bond wire or package was simulated. lna_load, trim_dac and
-strongarm_latch are not drawn, so their figures come from schematics with
-estimated wire loads. The NF is a .noise estimate. The IIP3 of the model and
-of the two-tone transient is for tones 50 MHz apart and was not measured
-with other spacings.
+The package is a lumped model of bond wires and pad-ring capacitance with
+the couplings stated above. No field solver was run on the wires, the
+paddle or the board. No ESD zap was simulated: the zap paths follow from the
+diode arrangement, and the rail clamp is a capacitance estimate, not the
+kit's clamp cell. lna_load, trim_dac, strongarm_latch and rf_esd are not
+drawn, so their figures come from schematics with estimated wire loads. The
+NF is a .noise estimate. The IIP3 of the model and of the two-tone transient
+is for tones 50 MHz apart and was not measured with other spacings.

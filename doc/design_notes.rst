@@ -39,7 +39,7 @@ Stability factor mu at 1.00003
 ------------------------------
 
 Cause: below the band the output sees Lc as a short behind the series match
-capacitor, so |S22| tends to 1 and mu, close to 1/|S22| there, sat 3e-5 above
+capacitor, so the magnitude of S22 tends to 1 and mu, close to its inverse there, sat 3e-5 above
 its limit at 0.1 GHz in the sp bench at tt. Fix: a 1.5 kohm rppd from the output to ground gives the
 output some loss below the band, for 0.1 dB of gain (S21 at tt from 16.14 to
 16.02 dB in the sp bench). The sp bench then reads
@@ -197,6 +197,19 @@ The row core_current_mismatch_mean took three runs on the extracted core:
 +1.29% at fast_hot with a 0.57 ratio, 120 ohm and 12.7 ohm; +0.69% with a
 0.52 ratio, 150 ohm and 8 ohm; +0.35% with 3.3 ohm.
 
+The same row failed again once the IP gained its pads: the sign-off run
+with the ESD cells, R_damp and the 0.09 nH Le read trimmed means of -0.67%
+at tt and -0.14% at fast_hot, while the nominal trimmed errors at the five
+corners had not moved (-1.00% to +0.44%). The new devices change the order
+in which the fixed seeds draw the mismatch of each device, so the 20 samples
+are a new draw, and their mean fell by 0.5% at both corners together
+because the two corners share the seeds. A mean of 20 truncated samples
+moves by that much from draw to draw. Taking the corners and both sets of
+samples together, the trim sat about 0.4% low. Fix: R_half of 11.1 ohm
+(rppd 18 by 0.5 um), 0.39% more R_ref, which gave -0.35% at tt and +0.11%
+at fast_hot (start-up bench, extracted core, 20 samples each). That is a
+fourth setting of the same row.
+
 Q2 at code 0
 ------------
 
@@ -282,3 +295,103 @@ in the drawn core matches 0.445 ohm of Le loss, and 0.93 ohm at 0.25 nH would
 move the trimmed current by about -0.5%, which the mismatch-mean row (0.5%)
 cannot absorb without redrawing the core. Fix: none. Le stays at 0.12 nH, and
 the stretch row is printed as missed, with these records beside it.
+
+These figures came from one two-tone level of -30 dBm. Since the package
+the model fits IIP3 over -45 and -40 dBm, where the IM3 slope is 3, and Le
+is 0.09 nH with the ground downbonds adding about 0.095 nH to the emitter
+loop. The sign-off run of the package reads -14.92 dBm at fast_cold,
+-13.09 dBm at tt, -13.10 dBm at slow_cold, -12.64 dBm at fast_hot and
+-11.08 dBm at slow_hot (model). The table above is kept as the record of
+the three attempts. The row stays in signoff/pending.
+
+Ground ports named gnd
+----------------------
+
+Cause: every cell named its ground port gnd, which ngspice joins to node 0
+even as a subcircuit port. Any impedance that a testbench put between the
+IP's ground pin and node 0 was shorted, so no bench could see a package.
+Fix: the ground is vss in every cell, in the extracted core's pins, in the
+top level and in the layout labels. The testbenches alone use node 0. The
+package bench prints the DC drop across its ground downbonds (43 to 44 uV at
+the five corners), and the planted fault top_ground_named_gnd, a top level
+written with gnd, brings it to 0.
+
+The ground in a package
+-----------------------
+
+Cause: with the ground renamed and one bond wire on it, the output's return
+current flowed through the input loop's ground, and K fell below 1 (0.51 at
+tt with 0.3 nH). Which current takes which wire was worked out before the
+fix was chosen.
+
+- The collector's signal current circulates on chip. It leaves Q1's emitters
+  through Le into C_E, crosses vss to the feed decap at Lc's cold end, and
+  returns through Lc and Q2. No wire carries it, as long as C_E and the
+  decaps share one ground.
+- The input current comes from the board through the input bond wire and
+  Lb, and returns from vss to the board through the ground downbonds.
+- The current delivered to the load leaves through the output bond wire and
+  comes back through the same downbonds. Their inductance is therefore common
+  to the input loop and to about half of the collector current, so it acts
+  as series feedback, like a part of Le.
+- The supply decap C_VCC (25 pF) and the vcc and ground wires form a series
+  loop near 1.3 GHz. With only metal in it, its Q is about 30.
+
+Fix: one RF ground, vss, for C_E's bottom plates, the feed, cascode-base and
+supply decaps and every other return, leaving through eight paralleled
+downbonds. Eight wires of 0.5 nH with a coupling of 0.3 between neighbours
+add about 0.5 (1 + 0.6 - 0.6/8) / 8 = 0.095 nH to the emitter loop, so the
+lumped Le went from 0.12 to 0.09 nH. A sweep of Le on copies of the sp, noise
+and package decks at the five corners (extracted core) read, at slow_hot in
+the package, S21 of 12.81 dB and K 1.41 with 0.12 nH, 12.97 dB and 1.37 with
+0.10 nH, and 13.14 dB and 1.33 with 0.08 nH. 0.09 nH was taken, which gives
+13.05 dB and K 1.35 there. RRET followed Le's smaller loss resistance (from
+3.26 to 2.70 ohm), so the replica's return stays five times the core's.
+
+RDAMP (rppd 30 by 0.5 um, about 6.7 ohm with its heads, near sqrt(L/C) of
+4.9 ohm) sits in series with C_VCC. At 0.5 nH a wire it changes no row,
+because the RF loop closes on chip. It matters as the wires get longer:
+without it, K fell to -0.72 at fast_cold with 0.6 nH a wire, and with it K
+stays above 1 up to 0.75 nH (copies of the package deck, and the
+ground-sweep record).
+
+Input match with the ESD diodes
+-------------------------------
+
+Cause: the ESD diodes and the pad metal put about 100 fF on rf_in, and with
+Lb and Le unchanged the sp bench's S11 at fast_hot moved from -13.0 to
+-10.5 dB. Fix: none needed for the rows, so the match was set for the package,
+where the input bond wire is part of Lb. Lb of 1.9, 2.0 and 2.1 nH gave S11 at
+fast_hot of -8.9, -9.9 and -10.9 dB without the package and S21 at slow_hot of
+13.08, 13.05 and 13.02 dB with it. 2.0 nH was kept. The ESD costs 0.036 dB of
+NF at tt and 0.026 dB at slow_hot (the noise bench's esd_nf_cost_db, which
+shrinks the diodes and the pad metal at the same match).
+
+Q2's peak with the pads and the smaller Le
+------------------------------------------
+
+Cause: with the ESD diodes and pad metal on rf_out, R_damp, the new route
+figures and Le at 0.09 nH, the start-up bench's peak VCE at fast_cold rose
+from 1.38 to 1.46 V (extracted core, row vce_startup, limit 1.5 V). A copy of
+the bench with Le back at 0.12 nH read 1.43 V, so about 0.05 V comes from the
+output pad's capacitance, which raises the impedance the match presents at
+the collector, and 0.03 V from the extra gain. Larger series match
+capacitors (16 and 18 um square in place of 14 um) moved the tank down in
+frequency, raising S21 at fast_cold by 0.8 dB and lowering it at slow_hot by
+up to 0.4 dB (copies of the sp deck), so they would raise the swing where it
+is already highest. Fix: none. The row is met with 40 mV to spare, and the
+input-limit record gives the level at which each corner reaches 1.5 V.
+
+A mended operating point read as a failure
+------------------------------------------
+
+Cause: with R_half at 11.1 ohm, one of the 64 operating points of the model
+testbench's code-transfer deck at tt needed ngspice's last rung: dynamic and
+true gmin stepping failed and source stepping then completed. The model's
+log reader voided every run with a line saying that a stepping failed, so
+the model rows at tt gave no value in the sign-off run. Fix: the reader
+(finebias/spice.py) follows each ladder of steppings, and a failed rung
+counts as mended only when a later rung of the same ladder completes. A
+failed source stepping, or a ladder that ends without a completed rung,
+still voids the run (tests/test_spice_log.py).
+

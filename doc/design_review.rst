@@ -7,7 +7,8 @@ hand. The table below keeps each finding with the fix that went into the first
 cut and the test or run that covers it. A second review of the plan, also done
 by reading alone, added cases 12 to 14. A review of the first cut, which reran
 single benches, added cases 15 to 19, and a review of the changed plan added
-cases 20 to 23.
+cases 20 to 23. A review of the drawn and modelled IP added cases 27 to 30, and
+a review of the plan for the package and the second band added cases 31 to 35.
 
 Findings
 --------
@@ -189,7 +190,8 @@ are cases 24 to 26, and the values were changed once more for them.
        (layout/README.md has each segment): 0.031 nH from Q1's emitters to
        the emit pin and 0.072 nH from degen through C_E to ground. Both are
        named inductors in the top level (lroute_emit, lroute_degen) and the
-       lumped Le is the rest of the 0.223 nH loop.
+       lumped Le is the rest of the 0.223 nH loop. Both were estimated again
+       with their return path (case 30).
      - Rows s21_band, s11_band and nf_5g9 with the extracted core and those
        elements, at every corner.
    * - 17
@@ -204,13 +206,13 @@ are cases 24 to 26, and the values were changed once more for them.
      - Le's loss resistor sat in the core's DC emitter return with nothing
        to match it in the replica, so the trim was centred about 1% low.
      - serious
-     - RRET (rsil, 3.26 ohm) sits between the replica's emitters and the
-       sense tap. With the replica's return metal (0.868 ohm) it makes five
-       times the core's return, which is Le's loss (0.445 ohm) and the
-       core's metal (0.380 ohm), by hand calculation from the drawn layout.
-       R_half was recentred on the simulated trim of the extracted core
-       (3.3 ohm), so the trimmed mean over 20 mismatch samples is -0.19% at
-       tt and +0.35% at fast_hot.
+     - RRET (rsil) sits between the replica's emitters and the sense tap.
+       With the replica's return metal (0.868 ohm) it makes five times the
+       core's return, which is Le's loss and the core's metal (0.380 ohm),
+       by hand calculation from the drawn layout: 3.26 ohm for the first
+       Le of 0.12 nH (0.445 ohm), now 2.70 ohm for the 0.09 nH Le of case 28
+       (0.334 ohm). R_half is centred on the simulated trim of the extracted
+       core (11.1 ohm since the pads were added, doc/design_notes.rst).
      - Rows core_current_mismatch, core_current_mismatch_fast_hot and the
        project's row core_current_mismatch_mean (20 samples at tt and
        fast_hot).
@@ -282,3 +284,91 @@ are cases 24 to 26, and the values were changed once more for them.
      - The verified bound is VCE1 of 1.13 V or less at the trimmed code and
        2.7 V, with the trimmed mean at fast_hot at +0.35% over 20 samples.
      - Row core_current_mismatch_mean at fast_hot.
+   * - 27
+     - Every block's ground port was named gnd, which ngspice joins to node 0
+       even as a subcircuit port, so every ground return was ideal and no
+       testbench could put a package in series with it.
+     - serious
+     - Every cell, the extracted core's pins, the top level and the layout
+       labels name the ground vss. Only the testbenches use node 0.
+     - The project's row ground_return (the DC drop across each ground
+       downbond, package bench, every corner) and the planted fault
+       top_ground_named_gnd, a top level written with gnd, which it catches.
+   * - 28
+     - With the ground renamed, any inductance on the one ground pin drove K
+       and mu below 1 (K 0.51 at tt with 0.3 nH), because the output's
+       return current flowed through the input loop's ground.
+     - serious
+     - One RF ground for C_E and every decap, out through eight downbonds,
+       the lumped Le cut to 0.09 nH because the downbonds add to the
+       emitter loop, and the supply decap damped (case 32). K is 1.35 or more
+       and mu 1.061 or more with 0.5 nH on every wire.
+     - The project's rows package_k, package_mu, package_s21, package_s11
+       and package_nf at every corner, and the record of ``make
+       ground-sweep``: K and mu stay above 1 up to 0.75 nH a wire at
+       fast_cold and 0.9 nH at slow_hot.
+   * - 29
+     - A -10 dBm in-band tone took Q2 to 2.02 V at fast_cold and 2.7 V and
+       moved the core current by +58%, unseen by the replica.
+     - serious
+     - The rated input is -20 dBm (case 33). The largest level at which no
+       HBT exceeds 1.5 V is recorded at every corner and stated in the
+       datasheet as the level above which the LNA must be protected or
+       disabled.
+     - Rows vce_startup and vce_startup_high_supply, and the record of
+       ``make input-limit``.
+   * - 30
+     - The model's IIP3 came from one two-tone level of -30 dBm, already
+       into compression at fast_cold. The route inductance estimate left out
+       the return path under the straps.
+     - minor
+     - The model's IIP3 is taken at a level where the IM3 slope is 3, and a
+       whole-LNA two-tone at fast_cold is set beside it. The routes were
+       estimated again with their return path (layout/README.md): 0.034 and
+       0.027 nH, and the top level adds 0.024 nH of coupling between the
+       collector feed and the emitter sheet to lroute_emit.
+     - The record of ``make two-tone`` and the RF rows rerun at half and
+       one and a half times the route estimate (doc/crossings.rst).
+   * - 31
+     - A ground pin of its own for Q1's emitter return put its bond wire
+       inside the degeneration (S21 10.0 dB at slow_hot).
+     - serious
+     - No such pin. C_E's bottom plates, the feed, cascode-base and supply
+       decaps and every other return share vss, which leaves through eight
+       paralleled downbonds. What they add to the emitter loop is taken
+       out of the lumped Le.
+     - Row package_s21 at every corner (13.06 dB at slow_hot).
+   * - 32
+     - The supply decap resonates with the vcc and ground wires near 1 GHz,
+       and a stated largest inductance could stand in for the K row.
+     - serious
+     - RDAMP (rppd 30 by 0.5 um, about 6.7 ohm) in series with C_VCC. K and
+       mu with the package are rows at every corner, and the largest
+       inductance is a record beside them. Without RDAMP, K fell to -0.72
+       at fast_cold with 0.6 nH a wire (a copy of the package deck), while
+       with it K stays above 1 up to 0.75 nH.
+     - Rows package_k and package_mu, and the ground-sweep record.
+   * - 33
+     - A rated level defined as the largest input that passes would make the
+       VCE row impossible to fail, and -10 dBm cannot be met in this
+       topology.
+     - serious
+     - The rating is -20 dBm, held by the VCE rows at every corner, slow
+       process at 2.7 V included. The largest passing level is a record.
+     - Rows vce_startup and vce_startup_high_supply, and the input-limit
+       record.
+   * - 34
+     - The ESD diodes had no return path for a zap into vcc.
+     - moderate
+     - The datasheet names each zap's path and the vcc-to-vss clamp that the
+       pad ring must supply. The package bench carries a 1 pF estimate of
+       that clamp. The IP has one ground, so no anti-parallel diodes are
+       needed between grounds.
+     - Datasheet, section ESD, and the package bench.
+   * - 35
+     - A band switch across the tank would have no gate drive.
+     - moderate
+     - The switch goes from C_band to vss with a level-shifted gate, and
+       lna_load gains vdd_logic. It belongs to the 5.2 GHz band, which is
+       not built yet.
+     - Not covered yet. The 5.2 GHz band's rows will cover it.

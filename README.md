@@ -3,50 +3,60 @@
 finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GHz), hard IP on IHP SG13G2. An emitter-degenerated npn13G2 cascode with a deliberately undersized input device drives a Q-10 tank matched to 50 ohm. A replica mirror sets the 2.5 mA core current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim that current against a bench reference.
 
 ```
- vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ── rf_out
-      │ cascode-base │              └ 10 pF
+ vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ──┬─ rf_out (pad, ESD)
+      │ cascode-base │              └ 10 pF                 └ 1.5 k
       │ stack + decap└─────────────── Q2
- rf_in ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
-                   │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF, bottom plates on gnd) ─ gnd
-                 R_iso (5 k)
-                   │ bias line, decoupled
- iref ─ trim_dac ─ ibias ─┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ gnd
-          │  ▲ code[5:0]                                    │
-          └─ ref ─ R_ref ─ gnd ─────────── strongarm_latch ─┘─ comp ─ trim_sar (SystemVerilog)
+      └ R_damp ─ C_vcc (25 pF)
+ rf_in (pad, ESD) ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
+                              │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF, bottom plates on vss) ─ vss
+                            R_iso (5 k)
+                              │ bias line, decoupled
+ iref ─ trim_dac ─ ibias ─────┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ vss
+          │  ▲ code[5:0]                                           │
+          └─ ref ─ R_ref ─ vss ─────────── strongarm_latch ───────┘─ comp ─ trim_sar (SystemVerilog)
+ one ground (vss) for C_E and every decap, bonded through eight downbonds
 ```
 
 The datasheet, written for an engineer who integrates the IP, is doc/datasheet.rst.
+
+The IP is meant to be bonded. Its one ground, vss, carries C_E's bottom plates and every decap, so the RF loop closes on chip, and it leaves through eight paralleled downbonds. A damping resistor in series with the supply decap keeps its resonance with the bond wires from reaching the signal path, and the kit's 2 kV ESD diodes sit at both RF pads. The package testbench (benches/package.sp) puts a bond wire on every pin.
 
 The DAC mirrors the bench reference current through degenerated sinks, so the trimmed current rests on rppd ratios and holds when supply or temperature moves after the trim. The emitter inductor Le sits between Q1's emitters (emit) and the top of R_E ∥ C_E (degen), so C_E's bottom plates are on ground and their substrate capacitance is harmless. The replica carries RRET between its emitters and the sense tap, which gives it five times the core's DC emitter return. The design is explained in doc/design_review.rst and doc/design_notes.rst, and the crossings of the ranges in doc/crossings.rst.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/finebias_lna.toml` at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac and strongarm_latch from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". NF is a .noise estimate.
+Every figure below comes from one `signoff run signoff/finebias_lna.toml` of the working tree before it was committed, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac, strongarm_latch and rf_esd from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". The ESD cells are at both RF pads in every bench. NF is a .noise estimate. The package rows come from benches/package.sp: a bond wire of 0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds, and the 50 ohm ports on the board side of the RF wires. The other RF rows have ideal grounds and 50 ohm at the pads.
 
 | Row (limit) | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| S21 in band, least (12 dB or more) | extracted core | 15.49 | 15.67 | 14.24 | 16.02 | 14.91 |
-| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | extracted core | 1.59 | 1.36 | 2.36 | 1.07 | 1.87 |
-| S11 in band, greatest (-8 dB or less) | extracted core | -16.8 | -19.7 | -13.7 | -15.2 | -13.0 |
-| Rollett K from 0.1 to 20 GHz, least (above 1) | extracted core | 28.4 | 26.2 | 19.6 | 44.3 | 32.8 |
+| S21 in band, least (12 dB or more) | extracted core | 15.93 | 16.35 | 14.80 | 16.43 | 15.08 |
+| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | extracted core | 1.61 | 1.36 | 2.36 | 1.09 | 1.91 |
+| S11 in band, greatest (-8 dB or less) | extracted core | -12.9 | -16.5 | -12.3 | -12.1 | -9.9 |
+| Rollett K from 0.1 to 20 GHz, least (above 1) | extracted core | 38.6 | 34.1 | 29.5 | 55.3 | 46.5 |
 | mu from 0.1 to 20 GHz, least (1 or more) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
+| S21 in band in the package, least (12 dB or more, own row) | extracted core | 14.49 | 14.61 | 13.06 | 15.45 | 14.18 |
+| NF at 5.9 GHz in the package (3.8 dB or less, own row) | extracted core | 1.39 | 1.19 | 2.13 | 0.91 | 1.65 |
+| S11 in band in the package, greatest (-8 dB or less, own row) | extracted core | -16.4 | -17.2 | -13.1 | -22.2 | -13.7 |
+| K in the package, 0.1 to 20 GHz, least (above 1, own row) | extracted core | 1.40 | 1.41 | 1.35 | 1.45 | 1.39 |
+| mu in the package, 0.1 to 20 GHz, least (1 or more, own row) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
+| DC drop across each ground downbond, uV (above 0, own row) | extracted core | 43.6 | 43.6 | 43.5 | 44.2 | 44.5 |
 | VCE at the operating point, codes 0, 32, 63 and trimmed, worst of 2.4 and 2.7 V (1.5 V or less) | extracted core | 1.19 | 1.18 | 1.15 | 1.21 | 1.20 |
-| VCE through power-up, trim and the -40 and -20 dBm tones (1.5 V or less) | extracted core | 1.23 | 1.12 | 1.13 | 1.38 | 1.37 |
-| the same at 2.7 V (own row) | extracted core | | 1.26 | 1.27 | | |
-| core current after trim (within 5%) | extracted core | -0.84% | -0.43% | -0.96% | +0.15% | +0.45% |
-| core current before trim, mid-scale (printed) | extracted core | +0.37% | -0.43% | -2.13% | +2.60% | +1.66% |
-| core current held after trim, supply and temperature moved (within 5%, own row) | extracted core | -1.64% | -2.13% | +1.33% | -1.42% | +1.37% |
-| final code of the latch and SAR / code of the RF benches' search | extracted core | 31 / 31 | 32 / 32 | 33 / 33 | 30 / 30 | 31 / 31 |
+| VCE through power-up, trim and the -40 and -20 dBm tones (1.5 V or less) | extracted core | 1.30 | 1.19 | 1.19 | 1.46 | 1.44 |
+| the same at 2.7 V (own row) | extracted core | | 1.33 | 1.32 | | |
+| core current after trim (within 5%) | extracted core | +0.64% | -0.14% | -0.75% | +0.48% | +0.70% |
+| core current before trim, mid-scale (printed) | extracted core | +0.64% | -0.14% | -1.92% | +2.94% | +1.91% |
+| core current held after trim, supply and temperature moved (within 5%, own row) | extracted core | -1.41% | -1.92% | +1.63% | -1.17% | +1.71% |
+| final code of the latch and SAR / code of the RF benches' search | extracted core | 32 / 31 | 32 / 32 | 33 / 33 | 30 / 30 | 31 / 31 |
 | enable to final code (2 us or less) | extracted core | 0.83 us | 0.83 us | 0.83 us | 0.83 us | 0.83 us |
-| tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.38 | 15.61 | 14.17 | 16.05 | 14.91 |
-| model NF less the transistors' NF, absolute (0.3 dB or less) | model | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
-| S21 in band, least, from the model (12 dB or more, own row) | model | 15.49 | 15.68 | 14.24 | 16.02 | 14.91 |
-| IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -12.07 | -12.17 | -10.19 | -13.83 | -11.68 |
-| trimmed current, mean less and plus 3 sigma of 10,000 draws (within 5%, own rows) | model | -2.92 / +2.20 | -2.81 / +1.77 | -3.13 / +2.13 | -2.83 / +2.21 | -2.94 / +3.02 |
+| tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.98 | 16.29 | 14.80 | 16.52 | 15.21 |
+| model NF less the transistors' NF, absolute (0.3 dB or less) | model | 0.0001 | 0.0002 | 0.0000 | 0.0001 | 0.0000 |
+| S21 in band, least, from the model (12 dB or more, own row) | model | 15.93 | 16.35 | 14.80 | 16.44 | 15.08 |
+| IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -13.09 | -13.10 | -11.08 | -14.92 | -12.64 |
+| trimmed current, mean less and plus 3 sigma of 10,000 draws (within 5%, own rows) | model | -2.69 / +2.74 | -2.45 / +2.18 | -2.99 / +2.65 | -2.42 / +2.71 | -2.89 / +3.75 |
 
-With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.35% and +1.00% at tt with a mean of -0.19%, and between -1.30% and +2.41% at fast_hot with a mean of +0.35% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.75% at tt. Total power after trim is 8.45 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. A fixed-code transient of the -20 dBm tone with a 4 ps limit, run once outside CI at fast_cold and code 30, read Q2's peak as 1.383 V against the bench's 1.382 V.
+With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.85% and +1.41% at tt with a mean of -0.35%, and between -1.38% and +3.12% at fast_hot with a mean of +0.11% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.84% at tt. Total power after trim is 8.56 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. The input-limit record (`make input-limit`, 4 ps steps) gives the tone level at which each corner reaches 1.5 V. The ESD cells cost 0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise bench). Every package row is met, but K in the package is 1.35 at slow_hot, below the 1.5 that the plan expected. K and mu stay above 1 up to 0.75 nH on each ground downbond (`make ground-sweep`).
 
-The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb ahead of it in scikit-rf; a two-tone run of the core for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0003 dB at every corner. Its IIP3 misses the stretch row's -12 dBm at tt by 0.07 dB, at slow_cold by 0.17 dB and at fast_cold by 1.83 dB, and meets it at both hot corners. A two-tone transient of the whole LNA at tt (`make two-tone`, outside CI) reads -12.21 dBm against the model's -12.07 dBm. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
+The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb and the ESD at both pads around it in scikit-rf; a two-tone run of the core at -45 and -40 dBm a tone, where the IM3 slope is 3, for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0002 dB at every corner. Its IIP3 meets the stretch row's -12 dBm only at slow_hot (-11.08 dBm) and misses it at the other four corners, by most at fast_cold (-14.92 dBm). Two-tone transients of the whole LNA at the same levels (`make two-tone`, outside CI) read -13.09 dBm at tt and -14.92 dBm at fast_cold, and the model built in the same run agrees within 0.006 dB. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
 
 Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. The stock OpenROAD flow (flow/run_flow.sh) routes it with no violation, and its worst slack with a 5% derate is 8.835 ns of setup and 0.127 ns of hold over the slow and fast Liberty corners. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
 
@@ -56,11 +66,11 @@ The Nx sweep (same run, a bare npn13G2 at the core's current density, tt) puts N
 
 ### Which code each row is judged at
 
-The RF, operating-point and drift benches run their own trim search on the operating point first (an ideal comparison of V(sense) with V(ref) for each trial code) and are judged at that code. The start-up bench runs the real loop (latch, SAR in d_cosim and DAC) and is judged at the code the loop finds. The start-up bench reruns the RF benches' search on its own circuit and prints both codes (fixture_code and final_code). They agree at every corner. In the mismatch samples they agree in 12 of 20 at tt and 10 of 20 at fast_hot and differ by one code elsewhere, over codes 29 to 32.
+The RF, operating-point and drift benches run their own trim search on the operating point first (an ideal comparison of V(sense) with V(ref) for each trial code) and are judged at that code. The start-up bench runs the real loop (latch, SAR in d_cosim and DAC) and is judged at the code the loop finds. The start-up bench reruns the RF benches' search on its own circuit and prints both codes (fixture_code and final_code). They agree at four corners. At tt the loop finds 32 and the search 31, one code apart (review case 19). In the mismatch samples they agree in 15 of 20 at tt and 14 of 20 at fast_hot and differ by one code elsewhere, over codes 29 to 32.
 
 ### Emitter route inductance
 
-Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated from the layout as flat straps (layout/README.md gives each segment and the formula). The top level names it as two elements in every extracted run, lroute_emit (0.031 nH, Q1's emitters to the emit pin) and lroute_degen (0.072 nH, the degen pin through C_E to ground), and the lumped Le is the rest of the emitter loop (0.12 nH).
+Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/README.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst.
 
 ## The drawn core
 
@@ -82,11 +92,11 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI, which took 13 minutes on a clean clone with an empty HOME. signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
 
-Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (a two-tone transient of the whole LNA at tt) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row) and the SAR's keep decision inverted (caught by the logic bench).
+Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA at tt and fast_cold beside the model), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) and the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row).
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics of lna_core, lna_load, trim_dac and strongarm_latch, each typed out by the Python script beside it |
+| xschem/ | leaf schematics of lna_core, lna_load, trim_dac, strongarm_latch and rf_esd, each typed out by the Python script beside it |
 | spice/ | top level finebias_lna and the Q-10 inductor model |
 | layout/ | the core's Magic script, its PCell export and plot scripts |
 | rtl/ | trim_sar and its d_cosim wrapper |
