@@ -25,7 +25,7 @@ The DAC mirrors the bench reference current through degenerated sinks, so the tr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/finebias_lna.toml` of the working tree before it was committed, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac, strongarm_latch and rf_esd from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". The ESD cells are at both RF pads in every bench. NF is a .noise estimate. The package rows come from benches/package.sp: a bond wire of 0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds, and the 50 ohm ports on the board side of the RF wires. The other RF rows have ideal grounds and 50 ohm at the pads.
+Every figure below comes from `signoff run signoff/finebias_lna.toml` in CI's run of b217f77 on a clean clone, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac, strongarm_latch and rf_esd from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". The ESD cells are at both RF pads in every bench. NF is a .noise estimate. The package rows come from benches/package.sp: a bond wire of 0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds, and the 50 ohm ports on the board side of the RF wires. The other RF rows have ideal grounds and 50 ohm at the pads.
 
 | Row (limit) | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
     make setup test
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI, which took 13 minutes on a clean clone with an empty HOME. signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI, which took 12.5 minutes on a clean clone with an empty HOME (run of b217f77). signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
 
 Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA at tt and fast_cold beside the model), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) and the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row).
 
