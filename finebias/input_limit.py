@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .records import RecordError, write_table
+from .records import RecordError, core_netlist, write_table
 from .spice import fatal_lines, figures_in
 
 BENCH = "input_limit"
@@ -36,14 +36,6 @@ def deck_parameter(run, name):
         if match:
             return float(match.group(1))
     return None
-
-
-def core_of(out):
-    """Whether a signoff sim folder simulated the drawn core's extraction or its schematic."""
-    netlists = [path.name for path in (Path(out) / "netlists").glob("lna_core.*")]
-    if not netlists:
-        return "unknown"
-    return "schematic" if netlists == ["lna_core.schematic.spice"] else "extracted"
 
 
 def tone_name(ramp_ns):
@@ -111,7 +103,7 @@ def runs(out):
     folders = sorted(path for path in root.iterdir() if path.is_dir())
     if not folders:
         raise RecordError(f"{root} holds no runs")
-    core = core_of(out)
+    core = core_netlist(out)
     return [read_run(folder, core) for folder in folders]
 
 

@@ -160,6 +160,18 @@ def set_code(variable):
 LOGIC_HIGH = "\n".join(["op", "let high = v(vdd_logic)", 'set logic_high = "$&high"'])
 
 
+def control_at_code(code, tables=False):
+    """Opening of a block deck's control section that holds the DAC at one code.
+
+    With tables, wrdata writes one frequency column with each vector's name.
+    """
+    lines = [".control", "set num_threads=1"]
+    if tables:
+        lines += ["set wr_singlescale", "set wr_vecnames"]
+    lines += [LOGIC_HIGH, f"set code = {code}", set_code("code")]
+    return "\n".join(lines)
+
+
 def preamble(title, header, netlist, passives, loads, le_emitter=True):
     """Title, corner, cells, the top level's parameters and the blocks of every block deck."""
     return f"""model: {title}
@@ -231,13 +243,7 @@ echo "esd_{pad}_noise_v = $&density"
 {TERMINATIONS}
 cw_rf_in rf_in 0 {passives.rf_in_load:g}
 {chr(10).join(probes)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{LOGIC_HIGH}
-set code = {code}
-{set_code('code')}
+{control_at_code(code, tables=True)}
 op
 {chr(10).join(levels)}
 ac dec 60 1e8 2e10
@@ -296,13 +302,7 @@ vport3 port3 degen dc 0 ac 0 portnum 3 z0 50
 cport3 emit port3 {PORT_BLOCK:g}
 lfeed3 emit feed3 {PORT_FEED:g}
 rfeed3 feed3 degen {model.q10_impedance(0.0, passives.le)[0].real:.6g} noisy=0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{LOGIC_HIGH}
-set code = {code}
-{set_code('code')}
+{control_at_code(code, tables=True)}
 sp dec 60 1e8 2e10
 wrdata core_sweep.txt {' '.join(f'Y_{i}_{j}' for i in range(1, 4) for j in range(1, 4))}
 sp lin 16 5.85e9 5.925e9
@@ -334,11 +334,7 @@ vs src 0 dc 0 ac 1
 rs src s1 50 noisy=0
 ls s1 base_in 1e-15
 rload rf_out 0 50 noisy=0
-.control
-set num_threads=1
-{LOGIC_HIGH}
-set code = {code}
-{set_code('code')}
+{control_at_code(code)}
 {emitter_drop_lines('vshort', passives)}
 {''.join(steps)}
 .endc
@@ -380,13 +376,7 @@ rsource tone2 rf_in 50
 rload rf_out 0 50
 .save v(base_in) v(rf_out) v(vdd_logic)
 .option reltol=1e-5
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{LOGIC_HIGH}
-set code = {code}
-{set_code('code')}
+{control_at_code(code, tables=True)}
 op
 {''.join(runs)}echo "two_tone_runs = {len(levels)}"
 .endc
@@ -420,11 +410,7 @@ rclk clk_src clk 100
 {chr(10).join(latches)}
 .save @q.xcore.xq2.qnpn13g2[ie] v(sense) v(ref) v(vdd_logic) {saves}
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
-.control
-set num_threads=1
-{LOGIC_HIGH}
-set code = {code}
-{set_code('code')}
+{control_at_code(code)}
 op
 let core = -@q.xcore.xq2.qnpn13g2[ie]
 let margin = v(ref) - v(sense)
