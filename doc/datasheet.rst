@@ -189,6 +189,16 @@ devices are silent in transient.
 
 .. include:: datasheet_results.inc
 
+Magic extracts no inductance, so the RF routes inside lna_core are hand
+estimates from the drawing (layout/README.md). The emitter routes are in
+every extracted run as lroute_emit (0.058 nH, with 0.024 nH of coupling to
+the collector feed) and lroute_degen (0.027 nH). The input route (the
+TopMetal1 in pin, 40 by 10 um, to C_b) and the output route (the TopMetal2
+out pin, 47 by 4 um, from Q2's collector) come to about 0.02 and 0.03 nH as
+partial self-inductances with no return beside them. They are not in the
+simulations. They add about 1% to Lb and Lc and would move the input and
+output tuning down by about 0.5%, some 30 MHz.
+
 The second table comes from the start-up testbench's 20 mismatch samples of
 the bias path (fixed seeds, extracted core) at tt and fast_hot. The trim
 takes the spread before trim, whose mean is 2.03% high at fast_hot,
@@ -244,7 +254,7 @@ Each RF pad carries the kit's diodevdd_2kv (pad to vcc) and diodevss_2kv
 an 80 um pad of TopMetal2 over TopMetal1 estimated at 48 fF to substrate.
 Both are in every testbench, and the input match is set with them. They cost
 0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise
-testbench, which shrinks the diodes and the pad metal at the same match).
+testbench in the sign-off run, extracted core, which shrinks the diodes and the pad metal at the same match).
 
 .. list-table:: 2 kV zap paths
    :header-rows: 1

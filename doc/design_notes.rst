@@ -313,7 +313,7 @@ IP's ground pin and node 0 was shorted, so no bench could see a package.
 Fix: the ground is vss in every cell, in the extracted core's pins, in the
 top level and in the layout labels. The testbenches alone use node 0. The
 package bench prints the DC drop across its ground downbonds (43 to 44 uV at
-the five corners), and the planted fault top_ground_named_gnd, a top level
+the five corners, sign-off run, extracted core), and the planted fault top_ground_named_gnd, a top level
 written with gnd, brings it to 0.
 
 The ground in a package
@@ -321,7 +321,7 @@ The ground in a package
 
 Cause: with the ground renamed and one bond wire on it, the output's return
 current flowed through the input loop's ground, and K fell below 1 (0.51 at
-tt with 0.3 nH). Which current takes which wire was worked out before the
+tt with 0.3 nH, review case 28, a copy of the sp deck, extracted core). Which current takes which wire was worked out before the
 fix was chosen.
 
 - The collector's signal current circulates on chip. It leaves Q1's emitters
@@ -360,11 +360,13 @@ Input match with the ESD diodes
 
 Cause: the ESD diodes and the pad metal put about 100 fF on rf_in, and with
 Lb and Le unchanged the sp bench's S11 at fast_hot moved from -13.0 to
--10.5 dB. Fix: none needed for the rows, so the match was set for the package,
+-10.5 dB (one sp run at fast_hot, extracted core). Fix: none needed for the rows, so the match was set for the package,
 where the input bond wire is part of Lb. Lb of 1.9, 2.0 and 2.1 nH gave S11 at
 fast_hot of -8.9, -9.9 and -10.9 dB without the package and S21 at slow_hot of
-13.08, 13.05 and 13.02 dB with it. 2.0 nH was kept. The ESD costs 0.036 dB of
-NF at tt and 0.026 dB at slow_hot (the noise bench's esd_nf_cost_db, which
+13.08, 13.05 and 13.02 dB with it (copies of the sp and package decks, extracted
+core). 2.0 nH was kept. The ESD costs 0.036 dB of
+NF at tt and 0.026 dB at slow_hot (the noise bench's esd_nf_cost_db in the
+sign-off run, extracted core, which
 shrinks the diodes and the pad metal at the same match).
 
 Q2's peak with the pads and the smaller Le

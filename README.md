@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/finebias_lna.toml` in CI's ru
 | IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -13.09 | -13.10 | -11.08 | -14.92 | -12.64 |
 | trimmed current, mean less and plus 3 sigma of 10,000 draws (within 5%, own rows) | model | -2.69 / +2.74 | -2.45 / +2.18 | -2.99 / +2.65 | -2.42 / +2.71 | -2.89 / +3.75 |
 
-With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.85% and +1.41% at tt with a mean of -0.35%, and between -1.38% and +3.12% at fast_hot with a mean of +0.11% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.84% at tt. Total power after trim is 8.56 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. The input-limit record (`make input-limit`, 4 ps steps) gives the tone level at which each corner reaches 1.5 V. The ESD cells cost 0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise bench). Every package row is met, but K in the package is 1.35 at slow_hot, below the 1.5 that the plan expected. K and mu stay above 1 up to 0.75 nH on each ground downbond (`make ground-sweep`).
+With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -1.85% and +1.41% at tt with a mean of -0.35%, and between -1.38% and +3.12% at fast_hot with a mean of +0.11% (the project's row holds the mean within 0.5%). Before trim its sigma is 0.84% at tt. Total power after trim is 8.56 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. The input-limit record (`make input-limit`, 4 ps steps) gives the tone level at which each corner reaches 1.5 V. The ESD cells cost 0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise bench). Every package row is met, but K in the package is 1.35 at slow_hot, below the 1.5 that the plan expected. K and mu stay above 1 up to 0.75 nH on each ground downbond (`make ground-sweep`, extracted core, doc/records/ground_inductance.csv).
 
 The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run: the three-port of the core with its load, closed by Le through the noise-correlation algebra, with Lb and the ESD at both pads around it in scikit-rf; a two-tone run of the core at -45 and -40 dBm a tone, where the IM3 slope is 3, for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0002 dB at every corner. Its IIP3 meets the stretch row's -12 dBm only at slow_hot (-11.08 dBm) and misses it at the other four corners, by most at fast_cold (-14.92 dBm). Two-tone transients of the whole LNA at the same levels (`make two-tone`, outside CI) read -13.09 dBm at tt and -14.92 dBm at fast_cold, and the model built in the same run agrees within 0.006 dB. doc/datasheet.rst gives the model's method, its records over supply and temperature, and its trim distribution.
 
@@ -70,7 +70,7 @@ The RF, operating-point and drift benches run their own trim search on the opera
 
 ### Emitter route inductance
 
-Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/README.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst.
+Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/README.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst. The input and output routes (the in and out pins) come to about 0.02 and 0.03 nH by the same hand estimate, about 1% of Lb and Lc. They are not in the simulations.
 
 ## The drawn core
 

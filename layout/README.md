@@ -187,6 +187,13 @@ The top level names the routes as lroute_emit (0.058 nH with the collector coupl
 (0.027 nH). The lumped Le (0.09 nH) is what the emitter loop needs beyond them with the package's ground
 downbonds in series, so the loop is 0.175 nH on chip.
 
+## Input and output routes
+
+Neither is in the simulations. As partial self-inductances with no return beside them,
+L = 2e-7 l [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l]: the in pin (TopMetal1, 40 by 10 um, t 2 um) is
+about 0.020 nH, and the out pin (TopMetal2, 47 by 4 um, t 3 um) with Q2's Metal2 collector stub is
+about 0.03 nH. That is about 1% of Lb (2.0 nH) and of Lc (2.2 nH).
+
 ## Known limits
 
 Signoff names an extracted npn13G2 after the schematic only when it is alone on its nets. The eight
