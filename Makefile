@@ -12,13 +12,13 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CELLS := lna_core lna_load trim_dac strongarm_latch rf_esd
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-TYPICAL_BENCHES := nx_sweep sp noise op startup model
+TYPICAL_BENCHES := nx_sweep sp sp_5g2 noise noise_5g2 op startup band_switch model
 
 .DEFAULT_GOAL := help
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners two-tone input-limit route-inductance ground-sweep datasheet-tables pending clean
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners inductor-q two-tone power-order input-limit route-inductance ground-sweep datasheet-tables pending clean
 
 help: ## list the targets
 	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-14s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
@@ -100,7 +100,7 @@ layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS
 
 # Datasheet plots from the extracted core: sp and noise sweeps at three corners, the start-up waves at tt.
 # The start-up deck is benches/startup.sp with a wrdata line put in before its .endc.
-plots: all layout ## doc/datasheet_*.png from the sp, noise and start-up runs on transistors
+plots: all layout ## doc/datasheet_*.png from the sp and noise runs in both bands and the start-up run, on transistors
 	@mkdir -p build/records
 	awk '/^\.endc/ { print "set wr_singlescale"; print "set wr_vecnames"; \
 	  print "wrdata startup_wave.txt core code v(enable) v(done) v(vdd_logic)" } { print }' \
@@ -108,10 +108,13 @@ plots: all layout ## doc/datasheet_*.png from the sp, noise and start-up runs on
 	@grep -q '^wrdata startup_wave.txt' build/records/startup_plot.sp || \
 	  { echo "no .endc in benches/startup.sp for the wrdata line" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) sp --corner tt,slow_hot,fast_cold --out build/records/sp -j 3
+	$(SIGNOFF) sim $(CONFIG) sp_5g2 --corner tt,slow_hot,fast_cold --out build/records/sp_5g2 -j 3
 	$(SIGNOFF) sim records/plots.toml noise_sweep --corner tt,slow_hot,fast_cold --out build/records/noise_sweep -j 3
+	$(SIGNOFF) sim records/plots.toml noise_sweep_5g2 --corner tt,slow_hot,fast_cold --out build/records/noise_sweep_5g2 -j 3
 	$(SIGNOFF) sim records/plots.toml startup_plot --corner tt --samples 0 --out build/records/startup_plot
 	$(PYTHON) -m finebias.datasheet_plots --corners tt,slow_hot,fast_cold \
 	  --sp-runs build/records/sp/spec/sp --noise-runs build/records/noise_sweep/spec/noise_sweep \
+	  --sp-5g2-runs build/records/sp_5g2/spec/sp_5g2 --noise-5g2-runs build/records/noise_sweep_5g2/spec/noise_sweep_5g2 \
 	  --startup-run build/records/startup_plot/spec/startup_plot/tt --startup-corner tt \
 	  --sparams-png doc/datasheet_sparams.png --nf-png doc/datasheet_nf.png --startup-png doc/datasheet_startup.png
 
@@ -141,9 +144,32 @@ model-corners: all layout ## the whole model at the five corners, with the trim 
 	$(PYTHON) -m finebias.records corners build/records/model_corners doc/records/model_corners.csv \
 	  --plot doc/trim_distribution.png
 
-two-tone: all layout ## two-tone IIP3 of the whole LNA beside the model's at tt and fast_cold, into doc/records
-	$(SIGNOFF) sim $(RECORDS) two_tone --corner tt,fast_cold -j 2 --out build/records/two_tone; \
-	$(PYTHON) -m finebias.records two_tone build/records/two_tone doc/records/two_tone.csv
+# The table is written even when a corner's run fails, and the target then fails
+inductor-q: all layout ## the model's NF and S21 in both bands against inductor Q 8 to 15 at three corners, into doc/records
+	$(SIGNOFF) sim $(RECORDS) inductor_q --corner tt,slow_hot,fast_cold -j 2 --out build/records/inductor_q; \
+	status=$$?; \
+	$(PYTHON) -m finebias.model_bench --q-table build/records/inductor_q doc/records/inductor_q.csv \
+	  --plot doc/inductor_q.png || status=1; \
+	exit $$status
+
+two-tone: all layout ## two-tone IIP3 of the whole LNA beside the model's, 5.9 GHz at tt and fast_cold, 5.2 GHz at fast_cold, into doc/records
+	@status=0; \
+	$(SIGNOFF) sim $(RECORDS) two_tone --corner tt,fast_cold -j 2 --out build/records/two_tone || status=1; \
+	$(SIGNOFF) sim $(RECORDS) two_tone_5g2 --corner fast_cold --out build/records/two_tone_5g2 || status=1; \
+	$(PYTHON) -m finebias.records two_tone build/records/two_tone doc/records/two_tone.csv || status=1; \
+	$(PYTHON) -m finebias.records two_tone build/records/two_tone_5g2 doc/records/two_tone_5g2.csv \
+	  --bench two_tone_5g2 || status=1; \
+	exit $$status
+
+# Power-up with one rail late by 1 us, each way, with enable 0.52 us after the later rail
+power-order: all layout ## start-up with vdd_logic up 1 us before vcc and the other way round, into doc/records
+	@status=0; \
+	$(SIGNOFF) sim $(RECORDS) power_order --corner tt,slow_cold,fast_cold --at vcc_up=2.1u -j 3 \
+	  --out build/records/power_order/vcc_late || status=1; \
+	$(SIGNOFF) sim $(RECORDS) power_order --corner tt,slow_cold,fast_cold --at logic_up=2.1u -j 3 \
+	  --out build/records/power_order/logic_late || status=1; \
+	$(PYTHON) -m finebias.records power_order build/records/power_order doc/records/power_order.csv || status=1; \
+	exit $$status
 
 # The stepped tone at the five corners at 2.7 V and at the slow ones at 2.4 V, then the lowest of
 # them again with the tone ramped over 20 ns. The folder is emptied first so that no ramped run of an

@@ -1,6 +1,6 @@
 finebias_lna core current when supply and temperature move after the trim, code held
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 rsource rf_in 0 50
 rload rf_out 0 50

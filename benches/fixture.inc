@@ -18,6 +18,8 @@ rcode3 code3_src code3 100
 rcode4 code4_src code4 100
 rcode5 code5_src code5 100
 ccomp comp 0 10f
+vband band_src 0 0
+rband band_src band 100
 
 * Trim search on the operating point: keep a bit while the replica current is low.
 * The seventh pass applies the final code, so later analyses run trimmed.

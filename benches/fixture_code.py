@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 BENCH_LINES = [
-    "xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna",
+    "xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna",
     ".include {root}/benches/fixture.inc",
     "rsource rf_in 0 50",
     "rload rf_out 0 50",

@@ -1,6 +1,6 @@
 finebias_lna largest 5.9 GHz tone with every HBT at 1.5 V or less, trimmed code held
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 
 * Tone from 50 ohm into rf_in, rf_out into 50 ohm. vlevel holds the EMF amplitude that the search

@@ -1,6 +1,6 @@
 finebias_lna noise figure from 4 to 8 GHz, trimmed bias (a .noise estimate)
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 
 * Source and load as in nf_measure.inc, noiseless so that F counts the DUT alone

@@ -1,6 +1,6 @@
 finebias_lna RF rows with the drawn emitter routes at half and one and a half times their estimate
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50

@@ -1,6 +1,6 @@
 finebias_lna S-parameters at the trimmed bias
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
@@ -13,6 +13,11 @@ let s21_min_db = vecmin(s21)
 let s11_max_db = vecmax(s11)
 echo "s21_min_db = $&s21_min_db"
 echo "s11_max_db = $&s11_max_db"
+
+* The other band's centre, as the selectivity of the band switch
+sp lin 1 5.2e9 5.2e9
+let s21_at_5g2_db = db(s_2_1)
+echo "s21_at_5g2_db = $&s21_at_5g2_db"
 
 * Stability from 0.1 to 20 GHz, 60 points a decade; the sweep is kept for the datasheet's plots
 sp dec 60 1e8 2e10

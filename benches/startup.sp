@@ -3,7 +3,7 @@ finebias_lna power-up, bias trim with the SAR in d_cosim, then 5.9 GHz tones at 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param logic_threshold={vdd_logic/2}
 
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 
 * Supplies and reference ramp up together from a defined start
 vcc vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
@@ -19,6 +19,8 @@ vreset reset_source 0 pwl(0 0 1.3u 0 1.301u {vdd_logic})
 rreset reset_source rst_n 100
 venable enable_source 0 pwl(0 0 1.623u 0 1.624u {vdd_logic})
 renable enable_source enable 100
+vband band_source 0 0
+rband band_source band 100
 
 * SAR in Icarus through d_cosim
 ain [clock rst_n enable comp] [clock_d rst_n_d enable_d comp_d] input_bridge

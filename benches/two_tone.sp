@@ -1,6 +1,6 @@
 finebias_lna two-tone intercept, tones at 5.9 and 5.95 GHz from 50 ohm, trimmed bias, two levels
 .include $ROOT/spice/finebias_lna.spice
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp finebias_lna
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 .include $ROOT/benches/fixture.inc
 
 * Levels are available power per tone. They sit well below compression at every corner, so

@@ -2,7 +2,8 @@ finebias-lna datasheet
 ======================
 
 finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to
-5.925 GHz), delivered as hard IP on IHP SG13G2. It is an emitter-degenerated
+5.925 GHz), delivered as hard IP on IHP SG13G2. A static pin, band, switches a
+capacitor into the collector tank for a second band at 5.15 to 5.25 GHz. It is an emitter-degenerated
 npn13G2 cascode whose input device Q1 (eight slices of Nx = 5) is smaller than
 the size whose optimum source resistance is 50 ohm, so it draws 43% less
 current than that size for less than 0.05 dB more noise. The cascode Q2 drives
@@ -12,9 +13,10 @@ that current against a reference current that the host chip supplies.
 
 .. code-block:: text
 
-    vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ──┬─ rf_out (pad, ESD)
-         │ cascode-base │              └ 10 pF                 └ 1.5 k
-         │ stack + decap└─────────────── Q2
+    vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
+         │ cascode-base │              └ 10 pF       │         └ 1.5 k
+         │ stack + decap│                            └ C_band ─ hv switch to vss ◄─ band (level-shifted)
+         │              └──────────────────────────── Q2
          └ R_damp ─ C_vcc (25 pF)
     rf_in (pad, ESD) ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
                                  │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF) ─ vss
@@ -31,8 +33,9 @@ lna_load, trim_dac, strongarm_latch and rf_esd (the kit's 2 kV diodes at each
 RF pad) are schematics, and trim_sar is RTL that has been taken through the
 kit's stock OpenROAD flow. The IP has one ground, vss, on which C_E and every
 decap return, so the RF loop closes on chip. It is bonded to the package's
-ground through eight paralleled downbonds. Lb, Le and Lc are
-not part of the IP. They are lumped models of Q 10 at 5.9 GHz (an ideal L in
+ground through eight paralleled downbonds. lna_load carries the band switch,
+its level shifter from vdd_logic to vcc, and the switch's drain bias. Lb, Le
+and Lc are not part of the IP. They are lumped models of Q 10 at 5.9 GHz (an ideal L in
 series with 2π·5.9 GHz·L/10), because the kit has no inductor model. The
 integrator must supply them (see Integration).
 
@@ -63,9 +66,10 @@ Pins
        never through a pin of its own for any block
    * - rf_in
      - input
-     - RF, 50 ohm, held at 0 V DC through Lb
-     - LNA input pad with its ESD diodes, through Lb (2.0 nH, the input
-       bond wire included) to the on-chip Cb
+     - RF, 50 ohm, DC-blocked on chip
+     - LNA input pad with its ESD diodes, through Lb (2.5 nH, the input
+       bond wire included) to the on-chip Cb. The pad has no DC path of its
+       own, so it may be AC-coupled or DC-coupled at 0 V
    * - rf_out
      - output
      - RF, 50 ohm, DC blocked on chip
@@ -86,6 +90,11 @@ Pins
      - output
      - vdd_logic CMOS, 10 fF load
      - latch decision to trim_sar (1 when the replica current is low)
+   * - band
+     - input
+     - vdd_logic CMOS, static
+     - band select: 0 for 5.85 to 5.925 GHz, 1 for 5.15 to 5.25 GHz. It
+       may change at any time after the trim and needs no new search
 
 .. list-table:: trim_sar
    :header-rows: 1
@@ -174,6 +183,48 @@ low, so it truncates. R_ref is made half an LSB larger than the current ratio
 asks, which centres the truncation on 2.5 mA.
 
 .. image:: datasheet_startup.png
+
+The supplies may come up in either order. ``make power-order`` (outside CI,
+doc/records/power_order.csv) runs the start-up at tt, slow_cold and
+fast_cold with vdd_logic up 1 us before vcc and the other way round, each
+rail ramping over 1 us, and rst_n and enable following the later rail by
+0.2 and 0.52 us as above. Every run ends on the same code as the start-up
+testbench, with the same trimmed error, and no HBT exceeds 1.22 V. The
+integrator must hold rst_n low until both rails are up and raise enable
+0.5 us or more after that. vcc must ramp no faster than the 1 us of the
+testbenches: a copy of the start-up deck with vcc ramped over 50 ns took
+Q2 to 2.41 V at tt while the cascode-base decap held its base
+(doc/design_notes.rst).
+
+Band selection
+--------------
+
+In the 5.2 GHz band a 158 fF cap_cmim (C_band) joins the collector to the
+drain of a 280 um sg13_hv NMOS whose source and body are on vss. A level
+shifter from vdd_logic to vcc drives its gate to vcc, where it has about
+8.5 ohm at slow_hot, so C_band keeps a Q near 20 at 5.2 GHz. In the 5.9 GHz
+band the gate sits at vss and the drain is held at half of vdd_logic through
+two 200 kohm rppd from the shifter's complement, so the collector's swing
+neither forward-biases the drain junction nor passes the kit's 1.6 V
+drain-body limit. The off switch leaves about 100 fF in series with C_band,
+which the tank's 2.2 nH Lc absorbs. The bias does not depend on the band, so
+a band change needs no new search. The divider draws about 3 uA from
+vdd_logic in the 5.9 GHz band and nothing in the 5.2 GHz band.
+
+The rsil across Lc keeps the tank broad (a loaded Q near 3), so the switch
+buys 0.3 to 1.1 dB of gain in the 5.2 GHz band (row band_switch_gain) and
+selectivity is small. The gain at the other band's centre is printed by the
+sp and sp_5g2 testbenches in each mode, as a measure of that selectivity.
+
+The band_switch testbench (benches/band_switch.sp) powers up and trims as
+the start-up testbench does, sends a -20 dBm 5.2 GHz tone from 2.55 us,
+raises band at 2.6 us with the tone present, lowers it again at 2.9 us,
+and then drops and raises enable for a second search. The core current
+after the flip stays within 0.05% of its trimmed value, no HBT exceeds the
+1.5 V row, and the second search ends on the same code as the first at
+every corner. The output settles to within 1% of its final amplitude
+(RMS over 13-cycle windows) 35 ns (fast_cold) to 115 ns (slow_hot) after
+the band pin rises.
 
 Results
 -------
@@ -318,7 +369,9 @@ Model
 
 The model (finebias/model.py) is written as the network equations of the
 LNA. At each corner the model testbench (finebias/model_bench.py) first
-simulates the blocks and then builds the LNA from them.
+simulates the blocks and then builds the LNA from them. The RF blocks are
+simulated twice, with the band pin low and high, and the model gives each
+band's figures from its own set.
 
 .. list-table::
    :header-rows: 1
@@ -327,25 +380,35 @@ simulates the blocks and then builds the LNA from them.
      - Block simulation at the corner
      - How the model uses it
    * - Core with its load
-     - the three-port of lna_core and lna_load from 0.1 to 20 GHz (the
-       core's input, rf_out, and a port across emit and degen) with the DAC
-       at the trimmed code, its noise correlation from .sp at 5.9 GHz, and
-       the extractor on the core two-port from four source admittances in
-       .noise
-     - Le (Q 10, with the drawn routes) closes the emitter port through
-       the correlation-matrix algebra; the extractor gives the two-port's
-       noise block
+     - the four-port of lna_core and lna_load from 0.1 to 20 GHz (the
+       core's input, rf_out, a port across emit and degen, and a port across
+       Lc's feed and collector pins) with the DAC at the trimmed code, its
+       noise correlation from .sp at the band's NF frequency (5.9 or
+       5.2 GHz), and the extractor on the core two-port from four source
+       admittances in .noise
+     - Lc and then Le (with the drawn routes) close their ports through the
+       correlation-matrix algebra, each with its own thermal noise, so the
+       inductors' Q is free; the extractor gives the two-port's noise
+       block
    * - ESD and pad at rf_in and rf_out
      - rf_esd at each pad, fed through a 1 H choke from 0.1 to 20 GHz, with
        its DC level and its noise voltage in .noise
      - a noisy shunt admittance at each pad
    * - Lb
-     - none (a Q-10 lumped network)
+     - none (a lumped network)
      - cascaded with the input pad's shunt ahead of the core by scikit-rf's
        noise-correlation algebra
+   * - Package
+     - none; the wire values are read from benches/package.inc
+     - RF bond wires on both ports with the input wire taken out of Lb, and
+       the eight coupled ground downbonds as one common ground impedance.
+       The supply wires, the rail clamp and coupling between RF and ground
+       wires are left out
    * - Linearity
-     - two-tone runs of the core with its load (5.9 and 5.95 GHz, -45 and
-       -40 dBm a tone, through Lb), where the IM3 slope is 3
+     - two-tone runs of the core with its load (5.9 and 5.95 GHz with the
+       band pin low, 5.2 and 5.25 GHz with it high, -45 and -40 dBm a tone,
+       through Lb), where the IM3 slope is 3; where it is not, both levels
+       move down 5 dB, at most twice, and the run fails if it still is not
      - the intercept is fitted over the two levels as an amplitude at the
        core's input node and referred to the source through the linear
        model's voltage transfer
@@ -361,9 +424,15 @@ split of its integration nodes at the moment their common mode reaches
 slow_cold to 41 at fast_hot). The latch's own mismatch, divided by that gain,
 is left out. At tt the model's latch sigma is 0.74 mV, against 0.71 mV
 from the latch_offset testbench's 20 samples of the whole latch. The model
-then gives NF, S21, S11, S22, K and mu, IIP3, and the residual trim error
-with its mean and 3-sigma spread. Its NF agrees with the whole LNA's .noise,
-run in the same testbench at the same corner, within 0.0002 dB.
+then gives NF, S21, S11, S22, K and mu in each band, the same in the
+package, IIP3 in each band, and the residual trim error with its mean and
+3-sigma spread. Its NF agrees with the whole LNA's .noise, run in the same
+testbench at the same corner, within 0.3 dB at 5.9 GHz with the band pin
+low and at 5.2 GHz with it high (rows model_nf_agreement and
+model_nf_agreement_5g2). In the package the model reads about 0.24 dB
+less NF and 3 dB less S11 than the package testbench at slow_hot, because
+the vcc bond wire carries part of the RF return and the model leaves it
+out.
 
 .. include:: datasheet_model.inc
 
@@ -392,6 +461,16 @@ package the model took IIP3 from one level of -30 dBm, already past the
 range where the IM3 slope is 3, and read -13.83 dBm at fast_cold.
 doc/design_notes.rst records three attempts with a larger Le and why none
 was kept.
+
+``make inductor-q`` takes the same block runs at tt, slow_hot and fast_cold
+and closes Lb, Le and Lc at each Q from 8 to 15 (stated at 5.9 GHz, the
+loss resistor held constant in frequency, so a Q-10 inductor has Q 8.8 at
+5.2 GHz), in both bands (doc/records/inductor_q.csv, model). From Q 10 to
+Q 15 the NF at 5.9 GHz falls from 2.61 to 2.30 dB at slow_hot and the least
+S21 rises from 14.47 to 15.33 dB. At Q 8 the NF reaches 2.83 dB and S21
+13.86 dB there, both still within the specification's limits.
+
+.. image:: inductor_q.png
 
 .. image:: model_sweep.png
 
@@ -424,10 +503,11 @@ rules finds no violation.
 Integration
 -----------
 
-Inductors. Lb (2.0 nH, of which the input bond wire is part), Le (0.09 nH)
+Inductors. Lb (2.5 nH, of which the input bond wire is part), Le (0.09 nH)
 and Lc (2.2 nH) are modelled at Q 10 at 5.9 GHz, Lb from rf_in to the core's
-input, Le between the emit and degen pins of lna_core, and Lc inside
-lna_load. Their loss sets much of the result. Lb's loss is the largest single
+input, Le between the emit and degen pins of lna_core, and Lc between
+lna_load's feed and in pins, the collector. Lb centres the input match
+between the two bands. Their loss sets much of the result. Lb's loss is the largest single
 part of the NF. The model splits the NF by Friis into the front end (the
 rf_in pad with its ESD, and Lb) and the core, and the front end takes
 0.66 dB at tt and 0.77 dB at slow_hot (nf_front_share_db of the model
@@ -463,4 +543,6 @@ diode arrangement, and the rail clamp is a capacitance estimate, not the
 kit's clamp cell. lna_load, trim_dac, strongarm_latch and rf_esd are not
 drawn, so their figures come from schematics with estimated wire loads. The
 NF is a .noise estimate. The IIP3 of the model and of the two-tone transient
-is for tones 50 MHz apart and was not measured with other spacings.
+is for tones 50 MHz apart. Other spacings were run only on copies of the
+model's two-tone deck during the design (doc/design_notes.rst). The model's
+package leaves out the supply wires. No band flip was run in the package.

@@ -397,3 +397,113 @@ counts as mended only when a later rung of the same ladder completes. A
 failed source stepping, or a ladder that ends without a completed rung,
 still voids the run (tests/test_spice_log.py).
 
+
+S11 in the 5.2 GHz band
+-----------------------
+
+Cause: the input match with Lb at 2.0 nH has its S11 minimum at 6.1 to
+6.8 GHz, above the main band, so over 5.15 to 5.25 GHz S11 read -6.45 dB at
+fast_hot and -7.79 dB at fast_cold with the band pin high, past the -8 dB
+limit (sp_5g2 on the extracted core). The band switch sits on the collector
+and moves S11 by less than 0.07 dB. Fix: Lb at 2.5 nH centres the input match
+between the bands, and S11 is -10.0 dB or less over both bands at every
+corner, with no switched element at the input. It costs Lb's larger Q-10
+loss: NF at 5.9 GHz rose from 1.61 to 1.78 dB at tt and from 2.36 to 2.61 dB
+at slow_hot, and S21 at slow_hot fell from 14.80 to 14.47 dB (copies of the
+sp and noise decks with Lb swept over 2.0, 2.2, 2.4, 2.5 and 2.6 nH).
+
+Band switch drain past the kit's drain-body limit
+-------------------------------------------------
+
+Cause: the off switch's drain was first held at vdd_logic through 41 kohm
+from the shifter's complement. With the collector's swing on top it peaked at
+1.68 V at fast_cold in the band_switch bench, past the 1.6 V drain-body limit
+that the kit's hv NMOS model carries. Holding it at vcc, as first planned,
+would have been further out. Fix: two 200 kohm rppd divide the complement, so
+the off drain sits at half of vdd_logic. Its peak is now 0.96 V, the junction
+is forward-biased by 0.23 V at most at a band flip, and the divider draws
+about 3 uA from vdd_logic in the 5.9 GHz band only.
+
+A band switch that does nothing passes the gain row
+---------------------------------------------------
+
+Cause: the rsil across Lc makes the tank so broad that the 5.2 GHz band
+holds 12 dB without any switch (13.2 dB at fast_hot, 13.8 dB at slow_hot).
+Copies of the sp_5g2 deck with the switch's gate on the unshifted band pin,
+or with the switch ten times too narrow (28 um), still read 14.40 and
+13.24 dB at slow_hot, so no 12 dB row could catch a dead switch. Fix: the
+sp_5g2 bench also runs the 5.2 GHz band with the pin low and prints the gain
+that the switch buys, and the row band_switch_gain holds it above 0 dB
+(0.28 dB at slow_hot, 1.11 dB at fast_hot). The planted fault with the gate
+on the unshifted pin reads -0.35 dB at slow_hot.
+
+IIP3 in both bands
+------------------
+
+Cause: the second-order product at the tone spacing mixes back into the
+third through R_E parallel C_E, about 29 ohm at 50 MHz, so the model's IIP3
+stays at -14.92 dBm at fast_cold in the 5.9 GHz band, and the 5.2 GHz band
+reads lower still (-14.12 dBm at tt against -13.11 dBm at 5.9 GHz, model
+runs of the first cut of the switch). Three attempts were run on copies of
+the model's two-tone deck (extracted core, tones 50 MHz apart at -45 and
+-40 dBm, fast_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IIP3 at fast_cold
+     - Cost
+   * - C_E raised to 808 pF
+     - -12.63 dBm
+     - 0.47 mm² more cmim, and still short
+   * - 1 nF through 2 ohm from degen, as an sg13_hv NMOS in inversion with
+       its gate on vcc
+     - -11.36 dBm (ideal capacitor)
+     - about 0.23 mm² at 4.4 fF/um², and vcc ripple from 10 MHz up reaches
+       Q1's emitter almost whole
+   * - degen on a pin through 2 ohm, a 0.5 nH wire and a board capacitor
+     - -7.46 dBm at 10 nF, -8.37 at 4.7 nF, -9.64 at 2.2 nF; -9.81 dBm at
+       10 nF with 10 MHz spacing
+     - a pad, a wire and a board part, and review cases 44 to 48: a 2 kV zap
+       on the pin reverse-biases Q1's emitter-base junction by about 12.6 V
+       (9.7 V with a forward clamp to vss), and a bonded pin left open takes
+       S21 to 11.29 dB at the thinnest package crossing
+
+No capacitor can sit on chip from degen to vss, because degen rests near
+0.23 V, below any MOS threshold. Fix: none. The IP keeps R_E parallel C_E,
+and the stretch rows iip3_model and iip3_model_5g2 stay in signoff/pending
+with their best figures.
+
+A fast vcc ramp
+---------------
+
+Cause: a copy of the start-up deck with vcc ramped over 50 ns, up 1 us
+before vdd_logic, took Q2's VCE to 2.41 V at tt (2.59 V at 2.7 V) while the
+cascode-base decap held Q2's base. Fix: none in the circuit. The datasheet
+asks for a vcc ramp of 1 us, as every start-up bench uses, and the
+power-order record (``make power-order``) runs each rail 1 us late with
+1 us ramps.
+
+Trimmed mean past its row after the band switch
+-----------------------------------------------
+
+Cause: the sign-off run with the band switch in lna_load read a trimmed
+mean of +0.515% at fast_hot against the 0.5% row (+0.16% at tt), where the
+pads' run had read +0.11%. The switch and its shifter add devices ahead of
+the DAC and the latch, so the fixed seeds draw a new set of mismatch, and
+with a sample sigma near 0.9% the mean of 20 samples has a standard error
+of about 0.2%. The nominal crossings showed why fast_hot sits near the edge.
+From the model testbench's code transfer in that run, the current at which
+the comparison flips, less half an LSB, lay at +0.03% (tt), -0.13%
+(slow_cold), -0.17% (slow_hot), +0.14% (fast_cold) and +0.42% (fast_hot)
+of 2.5 mA, so R_half at 11.1 ohm had been centred on the mismatch draw and
+not on the corners. Fix: R_half is set once from those nominal crossings
+and the SAR's half-LSB truncation, so the corners' spread (-0.17% to
++0.42%) is centred on 2.5 mA. That takes 0.13% off R_ref, and R_half
+becomes 8.5 ohm (rppd 23.5 by 0.5 um). The start-up bench then read trimmed
+means of +0.01% at tt and +0.37% at fast_hot (20 samples each, extracted
+core), and the loop and the RF benches' search agree on the code at every
+corner. lna_core.toml ends in SIGNOFF PASS with the wider R_half. R_half is
+not to be refitted to a later draw; a draw that moves the mean past its row
+is to be recorded with the standard error of the mean.

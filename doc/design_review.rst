@@ -9,6 +9,10 @@ by reading alone, added cases 12 to 14. A review of the first cut, which reran
 single benches, added cases 15 to 19, and a review of the changed plan added
 cases 20 to 23. A review of the drawn and modelled IP added cases 27 to 30, and
 a review of the plan for the package and the second band added cases 31 to 35.
+A review of the IP in its package added cases 36 to 38, and a review of the plan
+for drawing every cell added cases 39 to 43. Cases 44 to 49 come from a review
+of a proposed emitter bypass pin, which reran copies of the sign-off decks with
+the pin in place. The pin was not built because of them.
 
 Findings
 --------
@@ -369,6 +373,79 @@ are cases 24 to 26, and the values were changed once more for them.
      - A band switch across the tank would have no gate drive.
      - moderate
      - The switch goes from C_band to vss with a level-shifted gate, and
-       lna_load gains vdd_logic. It belongs to the 5.2 GHz band, which is
-       not built yet.
-     - Not covered yet. The 5.2 GHz band's rows will cover it.
+       lna_load gains vdd_logic. Its off drain is held at half of vdd_logic
+       through two 200 kohm rppd from the shifter's complement.
+     - The 5.2 GHz rows at every corner (sp_5g2, noise_5g2, package_5g2),
+       band_switch_gain, the band_switch bench's voltage rows, and the
+       planted fault band_gate_unshifted.
+   * - 36
+     - The pin table said rf_in is held at 0 V DC through Lb, but Lb ends
+       on Cb, so the pad floats behind any off-chip DC block.
+     - minor
+     - The pin table says rf_in is DC-blocked on chip and may be AC- or
+       DC-coupled at 0 V.
+     - Datasheet pin table.
+   * - 37
+     - The crossings never ran slow transistors with low-value passives,
+       hot and at low supply, in the package, where S21 reads 12.65 dB.
+     - margin
+     - Not done yet. It belongs with the drawn cells, when the crossings
+       are rerun in the package.
+     - Not covered yet.
+   * - 38
+     - The trimmed-mean row rests on one draw of 20 samples, and R_half had
+       been set four times against that draw.
+     - minor
+     - R_half is left at 11.1 ohm. It will be set from the nominal crossings
+       and the SAR's truncation, never refitted to a draw.
+     - Row core_current_mismatch_mean.
+   * - 39 to 43
+     - The drawn pad adds more than the 48 fF estimate, the start-up CPU
+       budget counts 25 runs where 47 run, a drawn DAC's statistics, the
+       route resistance on the ref net, and LVS of a DAC drawn unit by unit.
+     - serious to moderate
+     - Fixes are in the plan for drawing every cell. None is built yet.
+     - Not covered yet.
+   * - 44
+     - With 10 nF at a bypass pin, the emitter settles with a time constant
+       near 170 ns, so the start-up bench reads the trimmed current 1.5
+       points off (-0.89% against +0.64% at tt) and the current at done is
+       12% low at slow_cold.
+     - serious
+     - The pin is not built.
+     - Review runs on copies of the start-up deck.
+   * - 45
+     - The spread before trim would be read while the 10 nF still charges
+       (+5.87% at tt against +0.64%).
+     - moderate
+     - The pin is not built.
+     - Review runs on copies of the start-up deck.
+   * - 46
+     - Nothing bounds the board capacitor. At 100 nF the core peaks at
+       12.4 mA during power-up and is still 84% high 1.33 us after enable.
+     - moderate
+     - The pin is not built.
+     - Review runs on copies of the start-up deck.
+   * - 47
+     - A bonded pin left on a bare trace rings with the wire near the band.
+       At 1.2 pF S21 at slow_hot falls to 12.10 dB, and at slow transistors
+       with low-value passives, 105 C and 2.4 V to 11.29 dB.
+     - serious
+     - The pin is not built.
+     - Review runs on copies of the package deck.
+   * - 48
+     - A 2 kV zap on the pin reaches Q1's emitter through the 2 ohm damping
+       resistor and reverse-biases its emitter-base junction by about 12.6 V.
+       A forward diode to vss in place of the diode to vcc still leaves
+       9.7 V, because the kit's 2 kV diode has several ohm in series.
+     - serious
+     - The pin is not built, and the IIP3 row stays open with its three
+       recorded attempts (design notes).
+     - Review run of an HBM transient on a copy of the deck, and a second
+       run with the forward clamp.
+   * - 49
+     - During a -20 dBm tone the 10 nF holds the emitter, so the rectified
+       current rises by 31% against 9% without it.
+     - minor
+     - The pin is not built.
+     - Review runs on copies of the start-up deck.

@@ -15,6 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 BAND_HZ = (5.85e9, 5.925e9)
 CENTER_HZ = 5.9e9
+LOW_BAND_HZ = (5.15e9, 5.25e9)
+LOW_CENTER_HZ = 5.2e9
 TARGET_CURRENT_MA = 2.5
 CORNER_COLOURS = {"tt": "black", "slow_cold": "tab:purple", "slow_hot": "tab:red",
                   "fast_cold": "tab:blue", "fast_hot": "tab:orange"}
@@ -129,16 +131,18 @@ def db(values):
 # Plots
 
 def shade_band(axis, scale=1e-9):
+    axis.axvspan(LOW_BAND_HZ[0] * scale, LOW_BAND_HZ[1] * scale, color="tab:olive", alpha=0.3, linewidth=0)
     return axis.axvspan(BAND_HZ[0] * scale, BAND_HZ[1] * scale, color="tab:green", alpha=0.35, linewidth=0,
-                        label="band, 5.85 to 5.925 GHz")
+                        label="bands, 5.15 to 5.25 and 5.85 to 5.925 GHz")
 
 
-def load_sparams(run_folders):
-    return {corner: read_wrdata(Path(folder) / "sp_sweep.txt", ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+def load_sparams(run_folders, name="sp_sweep.txt"):
+    return {corner: read_wrdata(Path(folder) / name, ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
             for corner, folder in run_folders.items()}
 
 
-def plot_sparams(run_folders, tables, output):
+def plot_sparams(run_folders, tables, output, high_tables=None):
+    """The band pin low in solid lines, and high in dashed lines where high_tables are given."""
     figure, axes = plt.subplots(2, 2, figsize=(9, 6), dpi=100, sharex=True)
     panels = [(axes[0, 0], "s_2_1", "|S21| (dB)"), (axes[0, 1], "s_1_1", "|S11| (dB)"),
               (axes[1, 0], "s_2_2", "|S22| (dB)")]
@@ -157,6 +161,17 @@ def plot_sparams(run_folders, tables, output):
         summary[corner] = {"s21_5g9_db": value_at(frequency, db(columns["s_2_1"]), CENTER_HZ, log_scale=True),
                            "s11_5g9_db": value_at(frequency, db(columns["s_1_1"]), CENTER_HZ, log_scale=True),
                            "k_min": float(np.min(k))}
+        if high_tables:
+            high = high_tables[corner]
+            high_frequency = high[next(iter(high))]
+            for axis, name, _ in panels:
+                axis.plot(high_frequency * 1e-9, db(high[name]), color=colour, linewidth=1.0, linestyle="--")
+            high_k = rollett_k(high["s_1_1"], high["s_1_2"], high["s_2_1"], high["s_2_2"])
+            k_axis.plot(high_frequency * 1e-9, high_k, color=colour, linewidth=1.0, linestyle="--")
+            summary[corner].update({
+                "s21_5g2_db": value_at(high_frequency, db(high["s_2_1"]), LOW_CENTER_HZ, log_scale=True),
+                "s11_5g2_db": value_at(high_frequency, db(high["s_1_1"]), LOW_CENTER_HZ, log_scale=True),
+                "k_5g2_min": float(np.min(high_k))})
 
     for axis, _, ylabel in panels:
         axis.set_ylabel(ylabel)
@@ -181,7 +196,8 @@ def plot_sparams(run_folders, tables, output):
     for axis in axes[1]:
         axis.set_xlabel("frequency (GHz)")
     axes[0, 0].legend(fontsize=8, loc="upper left")
-    figure.suptitle(f"finebias_lna S-parameters, ngspice .sp at {', '.join(run_folders)}\n"
+    modes = ", band pin low (solid) and high (dashed)" if high_tables else ""
+    figure.suptitle(f"finebias_lna S-parameters, ngspice .sp at {', '.join(run_folders)}{modes}\n"
                     f"{SOURCE}", fontsize=10)
     save(figure, output)
     return summary
@@ -192,7 +208,8 @@ def load_nf(run_folders):
             for corner, folder in run_folders.items()}
 
 
-def plot_nf(run_folders, tables, output):
+def plot_nf(run_folders, tables, output, high_tables=None):
+    """The band pin low in solid lines, and high in dashed lines where high_tables are given."""
     figure, axis = plt.subplots(figsize=(7.5, 4.5), dpi=100)
     summary = {}
     for corner, folder in run_folders.items():
@@ -201,6 +218,12 @@ def plot_nf(run_folders, tables, output):
         axis.plot(frequency * 1e-9, columns["nf_db"], color=CORNER_COLOURS.get(corner), linewidth=1.4,
                   marker=".", markersize=4, label=corner_label(folder, corner))
         summary[corner] = {"nf_5g9_db": value_at(frequency, columns["nf_db"], CENTER_HZ)}
+        if high_tables:
+            high = high_tables[corner]
+            high_frequency = high[next(iter(high))]
+            axis.plot(high_frequency * 1e-9, high["nf_db"], color=CORNER_COLOURS.get(corner), linewidth=1.2,
+                      linestyle="--", marker=".", markersize=3)
+            summary[corner]["nf_5g2_db"] = value_at(high_frequency, high["nf_db"], LOW_CENTER_HZ)
 
     shade_band(axis)
     axis.set_xlim(4, 8)
@@ -208,7 +231,8 @@ def plot_nf(run_folders, tables, output):
     axis.set_ylabel("noise figure from 50 ohm (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.suptitle(f"finebias_lna noise figure, a .noise estimate at {', '.join(run_folders)}\n"
+    modes = ", band pin low (solid) and high (dashed)" if high_tables else ""
+    figure.suptitle(f"finebias_lna noise figure, a .noise estimate at {', '.join(run_folders)}{modes}\n"
                     f"{SOURCE}", fontsize=10)
     save(figure, output)
     return summary
@@ -293,6 +317,8 @@ def main(argv=None):
     parser.add_argument("--sp-runs", default="build/records/sp/spec/sp", help="folder of the sp bench's corner runs")
     parser.add_argument("--noise-runs", default="build/records/noise_sweep/spec/noise_sweep",
                         help="folder of the noise_sweep bench's corner runs")
+    parser.add_argument("--sp-5g2-runs", help="folder of the sp_5g2 bench's corner runs, drawn dashed")
+    parser.add_argument("--noise-5g2-runs", help="folder of the noise_sweep_5g2 bench's corner runs, drawn dashed")
     parser.add_argument("--startup-run", default="build/records/startup_plot/spec/startup_plot/tt",
                         help="run folder of the startup_plot bench")
     parser.add_argument("--startup-corner", default="tt")
@@ -310,10 +336,13 @@ def main(argv=None):
     try:
         sp_tables = load_sparams(sp_folders)
         nf_tables = load_nf(noise_folders)
+        sp_high = load_sparams(corner_folders(args.sp_5g2_runs, corners), "sp_5g2_sweep.txt") \
+            if args.sp_5g2_runs else None
+        nf_high = load_nf(corner_folders(args.noise_5g2_runs, corners)) if args.noise_5g2_runs else None
         startup_table = load_startup(args.startup_run)
         summary = {}
-        for part in (plot_sparams(sp_folders, sp_tables, args.sparams_png),
-                     plot_nf(noise_folders, nf_tables, args.nf_png),
+        for part in (plot_sparams(sp_folders, sp_tables, args.sparams_png, sp_high),
+                     plot_nf(noise_folders, nf_tables, args.nf_png, nf_high),
                      plot_startup(args.startup_run, startup_table, args.startup_png, args.startup_corner,
                                   args.startup_end_us)):
             for corner, figures in part.items():

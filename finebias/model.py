@@ -12,13 +12,42 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
 F_RF = 5.9e9
+# Q of the lumped inductors is stated at 5.9 GHz and their loss resistor is constant in frequency
 Q_INDUCTOR = 10.0
+F_Q = F_RF
 TARGET_CURRENT = 2.5e-3
 CODE_BITS = 6
 
 
 class ModelError(ValueError):
     pass
+
+
+class SlopeError(ModelError):
+    """Two-tone runs whose slopes are not 1 and 3, which lower levels may cure."""
+
+
+@dataclass(frozen=True)
+class Band:
+    """One band of the LNA: the band pin's level, the frequency of its NF and tones, and its edges."""
+    tag: str                   # in file names
+    suffix: str                # in figure names, empty for the 5.9 GHz band
+    band_high: bool
+    f_noise: float             # Hz
+    edges: tuple               # Hz
+    points: int
+
+    def figure(self, name):
+        """A figure's name in this band: 5.2 GHz figures carry 5g2 after their first word."""
+        if not self.suffix:
+            return name
+        head, _, rest = name.partition("_")
+        return f"{head}_{self.suffix}_{rest}" if rest else f"{head}_{self.suffix}"
+
+
+BAND_5G9 = Band("5g9", "", False, 5.9e9, (5.85e9, 5.925e9), 16)
+BAND_5G2 = Band("5g2", "5g2", True, 5.2e9, (5.15e9, 5.25e9), 21)
+BANDS = (BAND_5G9, BAND_5G2)
 
 
 def checked(name, values, shape=None):
@@ -78,10 +107,22 @@ def shunt(f, y, temperature=None, density=None):
     return element(f, y, 1, 0, temperature, density)
 
 
-def q10_impedance(f, inductance, q=Q_INDUCTOR, f_q=F_RF):
-    """The project's lumped inductor: L in series with R = 2 pi f_q L / Q."""
+def inductor_impedance(f, inductance, q=Q_INDUCTOR, f_q=F_Q):
+    """The project's lumped inductor: L in series with R = 2 pi f_q L / Q, R the same at every frequency."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     return 2 * math.pi * f_q * inductance / q + 2j * math.pi * f * inductance
+
+
+def resonance(f, susceptance, near):
+    """Frequency nearest to near where a parallel tank's susceptance rises through zero, interpolated
+    linearly between the sweep's points."""
+    f = np.asarray(f, dtype=float)
+    b = np.asarray(susceptance, dtype=float)
+    rising = np.flatnonzero((b[:-1] < 0) & (b[1:] >= 0))
+    if rising.size == 0:
+        raise ModelError(f"no resonance from {f.min():g} to {f.max():g} Hz")
+    crossings = f[rising] - b[rising] * (f[rising + 1] - f[rising]) / (b[rising + 1] - b[rising])
+    return float(crossings[np.argmin(abs(crossings - near))])
 
 
 def noisy_from_y(f, y, cy):
@@ -118,81 +159,109 @@ def cy_from_noise_params(y, params):
 
 # Core with its load
 
+PORTS = 4
+
+
 @dataclass
 class CoreBlock:
-    """Three-port of lna_core with lna_load: 1 the core's input, 2 rf_out, 3 across emit and degen."""
+    """Four-port of lna_core with lna_load in one band: 1 the core's input, 2 rf_out, 3 across emit and
+    degen (Le's place), 4 across feed and col (Lc's place)."""
     f: np.ndarray              # sweep, Hz
-    y: np.ndarray              # (n, 3, 3) S
+    y: np.ndarray              # (n, 4, 4) S
     noise_f: float             # Hz
-    noise_y: np.ndarray        # (3, 3) S at noise_f
-    noise_cy: np.ndarray       # (3, 3) A^2/Hz at noise_f
+    noise_y: np.ndarray        # (4, 4) S at noise_f
+    noise_cy: np.ndarray       # (4, 4) A^2/Hz at noise_f
 
     def __post_init__(self):
+        ports = (PORTS, PORTS)
         self.f = checked("core sweep frequencies", self.f).real
-        self.y = checked("core Y", self.y, (3, 3))
+        self.y = checked("core Y", self.y, ports)
         if self.y.shape[0] != self.f.size:
             raise ModelError("core Y: one matrix per frequency is needed")
-        self.noise_y = checked("core Y at the noise frequency", self.noise_y, (3,))
-        self.noise_cy = checked("core Cy", self.noise_cy, (3,))
-        if self.noise_y.shape != (3, 3) or self.noise_cy.shape != (3, 3):
-            raise ModelError("core Y and Cy at the noise frequency must be 3 x 3")
+        self.noise_y = checked("core Y at the noise frequency", self.noise_y, (PORTS,))
+        self.noise_cy = checked("core Cy", self.noise_cy, (PORTS,))
+        if self.noise_y.shape != ports or self.noise_cy.shape != ports:
+            raise ModelError(f"core Y and Cy at the noise frequency must be {PORTS} x {PORTS}")
         diagonal = np.diag(self.noise_cy)
         if np.any(diagonal.real <= 0) or np.any(abs(diagonal.imag) > 1e-6 * abs(diagonal)):
             raise ModelError("core Cy has a diagonal that is not positive")
 
 
-def close_emitter(y, cy, y_lead, temperature):
-    """Two-port left when the emitter admittance y_lead (Le and the routes) closes port 3.
+def close_port(y, cy, y_closing, temperature, port=-1):
+    """Network left when the admittance y_closing, at the temperature, closes one port of y.
 
-    With V3 = -(Y31 V1 + Y32 V2 + i3 - iL) / (Y33 + YL), the admittance becomes
-    Y' = Y[:2,:2] - Y[:2,2] Y[2,:2] / (Y33 + YL) and the noise currents
-    i' = i[:2] - Y[:2,2] (i3 - iL) / (Y33 + YL), where iL is the 4kT Re(YL) noise of Le itself.
+    With Vp = -(sum Ypk Vk + ip - iL) / (Ypp + YL) over the other ports k, the admittance becomes
+    Y' = Y[k,k] - Y[k,p] Y[p,k] / (Ypp + YL) and the noise currents i' = i[k] - Y[k,p] (ip - iL) / (Ypp + YL),
+    where iL is the 4kT Re(YL) noise of the closing part itself.
     """
     y = np.asarray(y, dtype=complex)
     if y.ndim == 2:
         y = y[None]
-    y_lead = np.broadcast_to(np.asarray(y_lead, dtype=complex), (y.shape[0],))
-    denominator = y[:, 2, 2] + y_lead
-    reduced = y[:, :2, :2] - y[:, :2, 2:3] * y[:, 2:3, :2] / denominator[:, None, None]
+    size = y.shape[-1]
+    port = port % size
+    keep = [index for index in range(size) if index != port]
+    y_closing = np.broadcast_to(np.asarray(y_closing, dtype=complex), (y.shape[0],))
+    denominator = y[:, port, port] + y_closing
+    column = y[:, keep, port]
+    reduced = y[:, keep][:, :, keep] - column[:, :, None] * y[:, port, keep][:, None, :] / denominator[:, None, None]
     if cy is None:
         return reduced, None
-    cy = np.asarray(cy, dtype=complex).reshape(-1, 3, 3)
-    transform = np.zeros((y.shape[0], 2, 4), dtype=complex)
-    transform[:, 0, 0] = 1
-    transform[:, 1, 1] = 1
-    transform[:, :, 2] = -y[:, :2, 2] / denominator[:, None]
-    transform[:, :, 3] = y[:, :2, 2] / denominator[:, None]
-    sources = np.zeros((y.shape[0], 4, 4), dtype=complex)
-    sources[:, :3, :3] = cy
-    sources[:, 3, 3] = 4 * BOLTZMANN * temperature * y_lead.real
+    cy = np.asarray(cy, dtype=complex).reshape(-1, size, size)
+    transform = np.zeros((y.shape[0], size - 1, size + 1), dtype=complex)
+    transform[:, np.arange(size - 1), keep] = 1
+    transform[:, :, port] = -column / denominator[:, None]
+    transform[:, :, size] = column / denominator[:, None]
+    sources = np.zeros((y.shape[0], size + 1, size + 1), dtype=complex)
+    sources[:, :size, :size] = cy
+    sources[:, size, size] = 4 * BOLTZMANN * temperature * y_closing.real
     return reduced, transform @ sources @ np.conj(np.swapaxes(transform, 1, 2))
 
 
 @dataclass
 class Passives:
-    """The lumped parts around the core, from the top level."""
-    lb: float                  # H, Q 10
-    le: float                  # H, Q 10
+    """The lumped parts around the core, from the top level, and the Q of Lb, Le and Lc at 5.9 GHz."""
+    lb: float                  # H
+    le: float                  # H
     emitter_route: float       # H, drawn, lossless
     rf_in_load: float          # F, wire load ahead of Lb
+    lc: float                  # H
+    q: float = Q_INDUCTOR
     parameter_line: str = ""   # .param line for the block decks
     instance_parameters: str = ""  # parameters given to the top level's instance
 
+    def inductor(self, f, inductance):
+        return inductor_impedance(f, inductance, self.q)
+
     def lead_admittance(self, f):
-        return 1 / (q10_impedance(f, self.le) + 2j * math.pi * np.atleast_1d(f) * self.emitter_route)
+        return 1 / (self.inductor(f, self.le) + 2j * math.pi * np.atleast_1d(f) * self.emitter_route)
+
+    def collector_admittance(self, f):
+        return 1 / self.inductor(f, self.lc)
+
+
+def closed_core(y, cy, passives, f, temperature):
+    """The core's input and rf_out left when Lc closes port 4 and Le port 3."""
+    y, cy = close_port(y, cy, passives.collector_admittance(f), temperature, port=3)
+    return close_port(y, cy, passives.lead_admittance(f), temperature, port=2)
 
 
 def core_two_port(core, passives, temperature, f=None, noise=False):
-    """The core with its load and Le closing its emitter; noisy at the noise frequency only."""
+    """The core with its load, Lc on its tank and Le closing its emitter; noisy at the noise frequency only."""
     if noise:
         f = np.array([core.noise_f])
-        y, cy = close_emitter(core.noise_y[None], core.noise_cy[None], passives.lead_admittance(f),
-                              temperature)
+        y, cy = closed_core(core.noise_y[None], core.noise_cy[None], passives, f, temperature)
         return noisy_from_y(f, y, cy)
     f = core.f if f is None else np.atleast_1d(f)
-    y, _ = close_emitter(core.y if f is core.f else interpolate_y(core, f), None,
-                         passives.lead_admittance(f), temperature)
+    y, _ = closed_core(core.y if f is core.f else interpolate_y(core, f), None, passives, f, temperature)
     return chain_network(f, skrf.network.s2a(skrf.network.y2s(y, Z0)))
+
+
+def core_noise_params(core, passives, temperature):
+    """Fmin, Rn and Yopt of the core two-port with Lc on its tank and the emitter port shorted."""
+    f = np.array([core.noise_f])
+    y, cy = close_port(core.noise_y[None], core.noise_cy[None], passives.collector_admittance(f), temperature,
+                       port=3)
+    return noise_params(noisy_from_y(f, y[:, :2, :2], cy[:, :2, :2]))
 
 
 def interpolate_y(core, f):
@@ -200,10 +269,11 @@ def interpolate_y(core, f):
     f = np.atleast_1d(f)
     if f.min() < core.f.min() or f.max() > core.f.max():
         raise ModelError(f"{f.min():g} to {f.max():g} Hz lies outside the core sweep")
-    flat = core.y.reshape(core.f.size, 9)
+    size = core.y.shape[-1]
+    flat = core.y.reshape(core.f.size, size * size)
     result = np.array([np.interp(f, core.f, flat[:, index].real) + 1j * np.interp(f, core.f, flat[:, index].imag)
-                       for index in range(9)])
-    return result.T.reshape(f.size, 3, 3)
+                       for index in range(size * size)])
+    return result.T.reshape(f.size, size, size)
 
 
 # ESD at the pads
@@ -286,18 +356,18 @@ def front_end(f, passives, pad, temperature=None, noise=False):
     if not isinstance(pad, EsdBlock):
         raise ModelError("no rf_esd block result at rf_in")
     return (shunt(f, 2j * math.pi * f * passives.rf_in_load) ** pad.network(f, noise)
-            ** series(f, q10_impedance(f, passives.lb), temperature if noise else None))
+            ** series(f, passives.inductor(f, passives.lb), temperature if noise else None))
 
 
 def lna(core, passives, pads, temperature, f=None, noise=False):
-    """The LNA as a skrf network: wire load and ESD at rf_in, Lb, the core with Le closing its
-    emitter, then ESD at rf_out."""
+    """The LNA as a skrf network: wire load and ESD at rf_in, Lb, the core with Lc on its tank and Le
+    closing its emitter, then ESD at rf_out."""
     body = body_two_port(core, passives, pads, temperature, f, noise)
     return front_end(body.f, passives, pads.rf_in, temperature, noise) ** body
 
 
 def body_two_port(core, passives, pads, temperature, f=None, noise=False):
-    """The core with Le closing its emitter, and ESD at rf_out."""
+    """The core with Lc and Le closing its ports, and ESD at rf_out."""
     if not isinstance(pads, Pads):
         raise ModelError("no rf_esd block results at the pads")
     body = core_two_port(core, passives, temperature, f, noise)
@@ -327,12 +397,20 @@ def available_gain_and_output(net):
     return gain, Z0 * (1 + s[1, 1]) / (1 - s[1, 1])
 
 
-def rf_figures(core, passives, pads, temperature, band=(5.85e9, 5.925e9)):
-    """NF at the noise frequency; S21, S11, S22 and K there and over the band and sweep.
+def band_extremes(s):
+    """Least S21 and greatest S11 (dB) over a band's S-parameters."""
+    return float(db20(s[:, 1, 0]).min()), float(db20(s[:, 0, 0]).max())
+
+
+def rf_figures(core, passives, pads, temperature, band=BAND_5G9):
+    """NF at the band's noise frequency; S21, S11, S22 and K there, S21 and S11 over the band, and K
+    and mu over the sweep.
 
     The NF is also split by Friis into the front end (wire load, ESD and Lb) and the core with the
     output's ESD, which sees the impedance that Lb presents to it.
     """
+    if abs(core.noise_f / band.f_noise - 1) > 1e-9:
+        raise ModelError(f"the core's noise is known at {core.noise_f:g} Hz, not at the band's {band.f_noise:g} Hz")
     noisy = lna(core, passives, pads, temperature, noise=True)
     figure = float(noisy.nf(Z0)[0].real)
     front = front_end(np.array([core.noise_f]), passives, pads.rf_in, temperature, noise=True)
@@ -343,8 +421,8 @@ def rf_figures(core, passives, pads, temperature, band=(5.85e9, 5.925e9)):
     if abs(by_friis / figure - 1) > 1e-6:
         raise ModelError(f"Friis gives a noise factor of {by_friis:.6f} where the cascade gives {figure:.6f}")
     point = lna(core, passives, pads, temperature, f=np.array([core.noise_f])).s[0]
-    band_f = np.linspace(band[0], band[1], 16)
-    in_band = lna(core, passives, pads, temperature, f=band_f).s
+    band_f = np.linspace(band.edges[0], band.edges[1], band.points)
+    s21_least, s11_greatest = band_extremes(lna(core, passives, pads, temperature, f=band_f).s)
     sweep = lna(core, passives, pads, temperature).s
     return {"nf_db": 10 * math.log10(figure),
             "nf_core_db": 10 * math.log10(core_figure),
@@ -352,11 +430,138 @@ def rf_figures(core, passives, pads, temperature, band=(5.85e9, 5.925e9)):
             "s21_db": float(db20(point[1, 0])),
             "s11_db": float(db20(point[0, 0])),
             "s22_db": float(db20(point[1, 1])),
-            "k_5g9": float(rollett_k(point[None])[0]),
-            "s21_band_min_db": float(db20(in_band[:, 1, 0]).min()),
-            "s11_band_max_db": float(db20(in_band[:, 0, 0]).max()),
+            "k_point": float(rollett_k(point[None])[0]),
+            "s21_band_min_db": s21_least,
+            "s11_band_max_db": s11_greatest,
             "k_min": float(rollett_k(sweep).min()),
-            "mu_min": float(mu(sweep).min())}
+            "mu_min": float(mu(sweep).min()),
+            "tank_resonance_ghz": tank_resonance(core, passives, pads, temperature, band.f_noise) / 1e9}
+
+
+def tank_resonance(core, passives, pads, temperature, near):
+    """Resonance of the collector tank nearest to near (Hz): where the susceptance across Lc's port,
+    with Lc in it, Le on the emitter, the input driven from 50 ohm through the front end and rf_out
+    loaded by its clamp and 50 ohm, rises through zero."""
+    f = core.f
+    y, _ = close_port(core.y, None, passives.lead_admittance(f), temperature, port=2)
+    a = front_end(f, passives, pads.rf_in).a
+    z_source = (a[:, 1, 1] * Z0 + a[:, 0, 1]) / (a[:, 1, 0] * Z0 + a[:, 0, 0])
+    y, _ = close_port(y, None, 1 / z_source, temperature, port=0)
+    y, _ = close_port(y, None, pads.rf_out.admittance(f) + 1 / Z0, temperature, port=0)
+    return resonance(f, (y[:, 0, 0] + passives.collector_admittance(f)).imag, near)
+
+
+@dataclass
+class BandBlocks:
+    """The core and the clamps at the pads, simulated with the band pin at the band's level."""
+    band: Band
+    core: CoreBlock
+    pads: Pads
+
+    def __post_init__(self):
+        if not isinstance(self.core, CoreBlock):
+            raise ModelError(f"no core block result in the {self.band.tag} band")
+        if not isinstance(self.pads, Pads):
+            raise ModelError(f"no rf_esd block results in the {self.band.tag} band")
+        for name, noise_f in (("core", self.core.noise_f), ("rf_in clamp", self.pads.rf_in.noise_f),
+                              ("rf_out clamp", self.pads.rf_out.noise_f)):
+            if abs(noise_f / self.band.f_noise - 1) > 1e-9:
+                raise ModelError(f"{name} noise at {noise_f:g} Hz in the {self.band.tag} band, "
+                                 f"which needs {self.band.f_noise:g} Hz")
+
+
+def every_band(results):
+    """The block results of both bands in BANDS order; a band without its results fails."""
+    missing = [band.tag for band in BANDS
+               if not isinstance(results.get(band.tag), BandBlocks) or results[band.tag].band != band]
+    if missing:
+        raise ModelError(f"no block results in the {', '.join(missing)} band")
+    return [results[band.tag] for band in BANDS]
+
+
+# Package
+
+@dataclass
+class Package:
+    """Bond wires of the package testbench: one at each RF port and the coupled ground downbonds."""
+    rf_in: tuple                   # (ohm, H) of the input wire
+    rf_out: tuple                  # (ohm, H) of the output wire
+    ground_resistance: np.ndarray  # (n,) ohm
+    ground_inductance: np.ndarray  # (n, n) H, couplings off the diagonal
+    lb_bond: float                 # H of the input wire taken out of Lb
+
+    def __post_init__(self):
+        self.ground_resistance = checked("ground wire resistances", self.ground_resistance).real
+        self.ground_inductance = checked("ground wire inductances", self.ground_inductance).real
+        wires = self.ground_resistance.size
+        if self.ground_resistance.ndim != 1 or self.ground_inductance.shape != (wires, wires):
+            raise ModelError("one resistance and one row of inductances per ground wire are needed")
+
+    def ground_impedance(self, f):
+        """The downbonds in parallel, 1 / (1^T Z^-1 1) with Z = R + j w L of the coupled wires."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        z = np.diag(self.ground_resistance)[None] + 2j * math.pi * f[:, None, None] * self.ground_inductance[None]
+        ones = np.ones(self.ground_resistance.size)
+        return 1 / np.einsum("i,fij,j->f", ones, np.linalg.inv(z), ones)
+
+    def wire(self, f, side):
+        resistance, inductance = getattr(self, side)
+        return resistance + 2j * math.pi * np.atleast_1d(f) * inductance
+
+
+def common_ground(net, z_ground, temperature=None):
+    """The two-port with its common terminal returned through z_ground.
+
+    In Z form Z' = Z + z_ground [[1, 1], [1, 1]], and the ground's 4kT Re(z_ground) joins every entry
+    of the open-circuit noise voltages' correlation Cz, which the chain form gives as
+    Cz = T C_A T^H with T = [[1, -A11 / A21], [0, -1 / A21]].
+    """
+    f = net.f
+    z_ground = np.broadcast_to(np.asarray(z_ground, dtype=complex), f.shape)
+    z = skrf.network.s2z(net.s, Z0) + z_ground[:, None, None] * np.ones((1, 2, 2))
+    abcd = skrf.network.s2a(skrf.network.z2s(z, Z0))
+    if temperature is None:
+        return chain_network(f, abcd)
+
+    def to_z(a):
+        transform = np.zeros_like(a)
+        transform[:, 0, 0] = 1
+        transform[:, 0, 1] = -a[:, 0, 0] / a[:, 1, 0]
+        transform[:, 1, 1] = -1 / a[:, 1, 0]
+        return transform
+
+    before = to_z(net.a)
+    cz = before @ net.noise @ np.conj(np.swapaxes(before, 1, 2))
+    cz = cz + 4 * BOLTZMANN * temperature * z_ground.real[:, None, None] * np.ones((1, 2, 2))
+    back = np.linalg.inv(to_z(abcd))
+    return chain_network(f, abcd, back @ cz @ np.conj(np.swapaxes(back, 1, 2)))
+
+
+def packaged(core, passives, pads, package, temperature, f=None, noise=False):
+    """The LNA between the board ends of the RF wires, its ground through the downbonds. passives
+    must already hold Lb less the input wire."""
+    dut = lna(core, passives, pads, temperature, f, noise)
+    f = dut.f
+    heat = temperature if noise else None
+    return (series(f, package.wire(f, "rf_in"), heat) ** common_ground(dut, package.ground_impedance(f), heat)
+            ** series(f, package.wire(f, "rf_out"), heat))
+
+
+def package_figures(core, passives, pads, package, temperature, band=BAND_5G9):
+    """S21 and S11 over the band, NF at its noise frequency, and K and mu over the sweep, in the package.
+
+    The model leaves out the supply and logic wires with the rail clamp, so the supply loop near
+    1 GHz is not in its K, and the share of the RF return that the vcc wire carries is not in its NF
+    and S11 (at slow_hot the package testbench reads 0.24 dB more NF and 3 dB more S11). It also
+    leaves out any coupling between the RF wires and the downbonds.
+    """
+    noisy = packaged(core, passives, pads, package, temperature, noise=True)
+    band_f = np.linspace(band.edges[0], band.edges[1], band.points)
+    s21_least, s11_greatest = band_extremes(packaged(core, passives, pads, package, temperature, f=band_f).s)
+    sweep = packaged(core, passives, pads, package, temperature).s
+    return {"s21_min_db": s21_least, "s11_max_db": s11_greatest,
+            "nf_db": 10 * math.log10(float(noisy.nf(Z0)[0].real)),
+            "k_min": float(rollett_k(sweep).min()), "mu_min": float(mu(sweep).min())}
 
 
 def friis(stages):
@@ -425,10 +630,34 @@ def intercept_fit(levels, fundamentals, intermods):
     gain_slope = np.polyfit(levels, 20 * np.log10(fundamentals), 1)[0]
     im3_slope = np.polyfit(levels, 20 * np.log10(intermods), 1)[0]
     if abs(im3_slope - 3) > IM3_SLOPE_TOLERANCE or abs(gain_slope - 1) > GAIN_SLOPE_TOLERANCE:
-        raise ModelError(f"IM3 slope {im3_slope:.3f} and fundamental slope {gain_slope:.3f} over "
+        raise SlopeError(f"IM3 slope {im3_slope:.3f} and fundamental slope {gain_slope:.3f} over "
                          f"{levels.min():g} to {levels.max():g} dBm are not 3 and 1")
     return {"iip3_dbm": float(np.mean(intercepts)), "im3_slope": float(im3_slope),
             "gain_slope": float(gain_slope)}
+
+
+# Near an IM3 cancellation the slope over -45 and -40 dBm reads 3.1 to 3.2, so the levels move down
+LEVEL_STEP = 5.0
+LEVEL_STEPS = 2
+
+
+def stepped_intercept(measure, levels, step=LEVEL_STEP, steps=LEVEL_STEPS):
+    """intercept_fit over the levels, all moved down by step while the slopes are not 1 and 3, at most
+    steps times. measure(levels) gives (fundamental, intermod) at each level it is given, and is
+    asked only for levels not yet run."""
+    levels = [float(level) for level in levels]
+    tones = dict(zip(levels, measure(levels)))
+    for attempt in range(steps + 1):
+        try:
+            fit = intercept_fit(levels, [tones[level][0] for level in levels], [tones[level][1] for level in levels])
+        except SlopeError as error:
+            if attempt == steps:
+                raise ModelError(f"{error}, after {steps} steps of {step:g} dB down") from error
+            levels = [level - step for level in levels]
+            new = [level for level in levels if level not in tones]
+            tones.update(zip(new, measure(new)))
+            continue
+        return dict(fit, level_low_dbm=min(levels), level_high_dbm=max(levels))
 
 
 def amplitude_to_dbm(amplitude, resistance=Z0):

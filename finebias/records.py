@@ -1,5 +1,6 @@
 """Tables and plots of the records run outside CI: the model over supply and temperature, the model at
-the corners with its trim distribution, the whole LNA's two-tone run and the route-inductance spread."""
+the corners with its trim distribution, the whole LNA's two-tone run, the route-inductance spread and
+the start-up with one supply late."""
 
 import argparse
 import csv
@@ -20,6 +21,9 @@ TWO_TONE_COLUMNS = ["run", "core", "level_low_dbm", "level_high_dbm", "trim_code
                     "tone_gain_db", "model_code", "model_iip3_dbm", "model_im3_slope", "model_tone_gain_db",
                     "iip3_difference_db"]
 TWO_TONE_NEEDED = ["iip3_dbm", "im3_slope", "tone_gain_db", "model_iip3_dbm", "iip3_difference_db"]
+POWER_ORDER_FIGURES = ["final_code", "settle_us", "core_error_pct", "core_peak_ma", "vce_peak_v"]
+POWER_ORDER_COLUMNS = ["order", "corner"] + POWER_ORDER_FIGURES
+POWER_ORDERS = {"vcc_late": "vdd_logic up 1 us before vcc", "logic_late": "vcc up 1 us before vdd_logic"}
 
 
 class RecordError(RuntimeError):
@@ -146,7 +150,7 @@ def corners(folder, table, plot):
     return rows
 
 
-def two_tone(folder, table):
+def two_tone(folder, table, bench="two_tone"):
     """The whole LNA's two-tone intercept beside the model's at each corner run.
 
     The whole LNA's figures print first, so a run whose model failed keeps them, and its status
@@ -154,15 +158,27 @@ def two_tone(folder, table):
     """
     rows = []
     core = core_netlist(folder)
-    for name, values, note in runs(folder, "two_tone"):
+    for name, values, note in runs(folder, bench):
         row = dict(values, run=name, core=core)
         row["status"] = status(values, TWO_TONE_NEEDED, note)
         if row["status"] != "ok" and not note:
-            row["status"] += f" ({last_line(Path(folder) / 'spec' / 'two_tone' / name)})"
+            row["status"] += f" ({last_line(Path(folder) / 'spec' / bench / name)})"
         rows.append(row)
     order = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
     rows.sort(key=lambda row: order.index(row["run"]) if row["run"] in order else len(order))
     write_table(table, TWO_TONE_COLUMNS, rows)
+    return rows
+
+
+def power_order(folder, table):
+    """The start-up with one rail late, each way: the code, the trimmed error and the VCE peak."""
+    rows = []
+    for order, label in POWER_ORDERS.items():
+        for name, values, note in runs(Path(folder) / order, "power_order"):
+            row = dict(values, order=label, corner=name.split("_vcc_up")[0].split("_logic_up")[0])
+            row["status"] = status(values, POWER_ORDER_FIGURES, note)
+            rows.append(row)
+    write_table(table, POWER_ORDER_COLUMNS, rows)
     return rows
 
 
@@ -204,10 +220,11 @@ def last_line(run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["sweep", "corners", "two_tone", "route"])
+    parser.add_argument("record", choices=["sweep", "corners", "two_tone", "route", "power_order"])
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("table", help="CSV to write")
     parser.add_argument("--plot", help="PNG to write")
+    parser.add_argument("--bench", default="two_tone", help="the two-tone bench whose runs are read")
     args = parser.parse_args(argv)
     if args.record == "sweep":
         rows = sweep(args.folder, args.table, args.plot)
@@ -215,8 +232,10 @@ def main(argv=None):
         rows = corners(args.folder, args.table, args.plot)
     elif args.record == "route":
         rows = route(args.folder, args.table)
+    elif args.record == "power_order":
+        rows = power_order(args.folder, args.table)
     else:
-        rows = two_tone(args.folder, args.table)
+        rows = two_tone(args.folder, args.table, args.bench)
     failed = [row for row in rows if row["status"] != "ok"]
     for row in failed:
         print(f"{args.record}: {row.get('corner') or row.get('run') or row.get('vdd')}: {row['status']}",

@@ -1,12 +1,12 @@
-* finebias_lna top level: core, load, trim DAC, latch, Lb and Le, wire loads
-.subckt finebias_lna vcc vdd_logic vss rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp
-+ lb=2.0n le=0.09n lroute_emit=0.058n lroute_degen=0.027n lb_bond=0
+* finebias_lna top level: core, load, trim DAC, latch, Lb, Le and Lc, wire loads
+.subckt finebias_lna vcc vdd_logic vss rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band
++ lb=2.5n le=0.09n lc=2.2n lroute_emit=0.058n lroute_degen=0.027n lb_bond=0
 
 * One ground, vss, for every block. C_E and the RF decaps return on it, so the RF loop closes on
 * chip, and the sense and reference resistors share R_E's ground, so the trim sees no wire drop.
 * It leaves through paralleled downbonds (the datasheet gives their number).
 xcore vcc vss base_in emit degen col ibias sense ref lna_core
-xload vcc col rf_out vss lna_load
+xload vcc vdd_logic band col feed rf_out vss lna_load
 xdac vcc vdd_logic vss code0 code1 code2 code3 code4 code5 iref ref ibias trim_dac
 xlatch vdd_logic vss strobe ref sense comp strongarm_latch
 
@@ -14,10 +14,11 @@ xlatch vdd_logic vss strobe ref sense comp strongarm_latch
 xesd_in vcc vss rf_in rf_esd
 xesd_out vcc vss rf_out rf_esd
 
-* Input and emitter inductors, Q 10 models
-* Lb 2.0 nH tunes out the input capacitance of the extracted core and the input pad at 5.9 GHz,
-* inside the 3 nH noise budget. In a package the input bond wire is part of Lb, and lb_bond
-* takes it out of the lumped part.
+* Input, emitter and collector inductors, Q 10 models
+* Lb 2.5 nH tunes out the input capacitance of the extracted core and the input pad between the
+* two bands, so S11 holds -10 dB over 5.15 to 5.925 GHz. It stays inside the 3 nH noise budget.
+* In a package the input bond wire is part of Lb, and lb_bond takes it out of the lumped part.
+* Lc sits between lna_load's feed and collector pins, where the band switch retunes it.
 * The emitter loop is 0.175 nH. The drawn routes inside the core give 0.085 nH of it, estimated
 * from the layout because Magic extracts no inductance, and lroute_emit counts 0.024 nH of
 * coupling to the collector feed beside the emitter sheet. Le is the rest. It is smaller than
@@ -26,6 +27,7 @@ xlb rf_in base_in ind_q10 l={lb - lb_bond}
 xle emit_port degen_port ind_q10 l={le}
 lroute_emit emit emit_port {lroute_emit}
 lroute_degen degen_port degen {lroute_degen}
+xlc feed col ind_q10 l={lc}
 
 * Wire loads between blocks, estimated
 cw_rf_in rf_in vss 40f

@@ -81,3 +81,20 @@ def test_command_line_fails_on_a_missing_run(tmp_path):
               "--nf-png", str(tmp_path / "nf.png"), "--startup-png", str(tmp_path / "startup.png")])
     assert "nf_sweep.txt: missing" in str(exit_info.value.code)
     assert not (tmp_path / "sparams.png").exists()
+
+
+def test_command_line_fails_on_a_missing_high_band_run(tmp_path):
+    for name, table in (("sp", "sp_sweep.txt"), ("sp_5g2", "other.txt")):
+        corner = tmp_path / name / "tt"
+        corner.mkdir(parents=True)
+        shutil.copy(CASES / "sp_sweep_small.txt", corner / table)
+    noise = tmp_path / "noise" / "tt"
+    noise.mkdir(parents=True)
+    (noise / "nf_sweep.txt").write_text(" frequency nf_db\n 4e9 1.5\n 5.9e9 1.6\n")
+    with pytest.raises(SystemExit) as exit_info:
+        main(["--corners", "tt", "--sp-runs", str(tmp_path / "sp"), "--noise-runs", str(tmp_path / "noise"),
+              "--sp-5g2-runs", str(tmp_path / "sp_5g2"),
+              "--startup-run", str(tmp_path / "startup"), "--sparams-png", str(tmp_path / "sparams.png"),
+              "--nf-png", str(tmp_path / "nf.png"), "--startup-png", str(tmp_path / "startup.png")])
+    assert "sp_5g2_sweep.txt: missing" in str(exit_info.value.code)
+    assert not (tmp_path / "sparams.png").exists()

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -105,7 +106,7 @@ def nodal_three_port(r1=20.0, r2=30.0, r3=10.0):
 def test_closing_port_three_gives_the_known_two_port():
     y = nodal_three_port()
     assert y[0, 0] == pytest.approx(1 / 27.5)
-    closed, _ = model.close_emitter(y[None].astype(complex), None, np.array([1 / 5.0]), model.T0)
+    closed, _ = model.close_port(y[None].astype(complex), None, np.array([1 / 5.0]), model.T0)
     # with 5 ohm across a and b, node a sees 15 ohm to ground
     assert closed[0, 0, 0].real == pytest.approx(1 / (20 + 1 / (1 / 30 + 1 / 15)))
     assert closed[0, 1, 0].real == pytest.approx(-(1 / 20) * (1 / 30) / (1 / 20 + 1 / 30 + 1 / 15))
@@ -115,8 +116,359 @@ def test_closing_keeps_thermal_equilibrium():
     temperature = 350.0
     y = nodal_three_port().astype(complex)
     cy = 4 * model.BOLTZMANN * temperature * y.real
-    closed, closed_cy = model.close_emitter(y[None], cy[None], np.array([1 / complex(3.0, 8.0)]), temperature)
+    closed, closed_cy = model.close_port(y[None], cy[None], np.array([1 / complex(3.0, 8.0)]), temperature)
     assert closed_cy[0] == pytest.approx(4 * model.BOLTZMANN * temperature * closed[0].real, rel=1e-6)
+
+
+# Lc closing the collector port of a four-port
+
+def port_admittance(full, ports, size):
+    """Port Y of a nodal admittance matrix; each port is (plus, minus) with minus None for ground.
+
+    Node voltages are written as port voltages plus the internal nodes, so a = V + b for a port
+    across a and b, and the internal nodes are then eliminated.
+    """
+    internal = [node for node in range(size) if node not in [plus for plus, _ in ports]]
+    basis = np.zeros((size, len(ports) + len(internal)), dtype=complex)
+    for index, (plus, _) in enumerate(ports):
+        basis[plus, index] = 1
+    for offset, node in enumerate(internal):
+        column = len(ports) + offset
+        basis[node, column] = 1
+        for plus, minus in ports:
+            if minus == node:
+                basis[plus, column] = 1
+    reduced = basis.T @ full @ basis
+    keep = list(range(len(ports)))
+    inner = list(range(len(ports), reduced.shape[0]))
+    return reduced[np.ix_(keep, keep)] - reduced[np.ix_(keep, inner)] @ np.linalg.inv(
+        reduced[np.ix_(inner, inner)]) @ reduced[np.ix_(inner, keep)]
+
+
+def stamp(full, first, second, admittance):
+    for node in (first, second):
+        if node is not None:
+            full[node, node] += admittance
+    if first is not None and second is not None:
+        full[first, second] -= admittance
+        full[second, first] -= admittance
+
+
+# nodes p1 p2 a b c d: the input and output to ground, Le's place across a and b, Lc's across c and d
+FOUR_PORTS = [(0, None), (1, None), (2, 3), (4, 5)]
+FOUR_ELEMENTS = [(0, 2, 1 / 20.0), (1, 4, 1 / complex(30.0, 12.0)), (2, 4, 1 / 45.0), (3, None, 1 / 10.0),
+                 (5, None, 1 / complex(6.0, -25.0)), (4, None, 1 / 70.0), (1, None, complex(0, 0.004))]
+
+
+def four_port_network(extra=()):
+    full = np.zeros((6, 6), dtype=complex)
+    for first, second, admittance in list(FOUR_ELEMENTS) + list(extra):
+        stamp(full, first, second, admittance)
+    return full
+
+
+def test_closing_port_four_matches_nodal_analysis():
+    y = port_admittance(four_port_network(), FOUR_PORTS, 6)
+    y_lc = 1 / complex(8.0, 80.0)
+    closed, _ = model.close_port(y[None], None, np.array([y_lc]), model.T0, port=3)
+    expected = port_admittance(four_port_network([(4, 5, y_lc)]), FOUR_PORTS[:3], 6)
+    assert closed[0] == pytest.approx(expected, rel=1e-9)
+    # the closing part is across c and d, so leaving it out gives another answer
+    assert not np.allclose(closed[0], port_admittance(four_port_network(), FOUR_PORTS[:3], 6), rtol=1e-3)
+
+
+def test_closing_both_ports_matches_nodal_analysis():
+    f = np.array([5.2e9])
+    passives = model.Passives(lb=1e-15, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0, lc=2.2e-9, q=12.0)
+    y_le = passives.lead_admittance(f)[0]
+    y_lc = passives.collector_admittance(f)[0]
+    y = port_admittance(four_port_network(), FOUR_PORTS, 6)
+    closed, _ = model.closed_core(y[None], None, passives, f, model.T0)
+    expected = port_admittance(four_port_network([(4, 5, y_lc), (2, 3, y_le)]), FOUR_PORTS[:2], 6)
+    assert closed[0] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("port", [2, 3])
+def test_closing_port_four_keeps_thermal_equilibrium(port):
+    temperature = 330.0
+    y = port_admittance(four_port_network(), FOUR_PORTS, 6)
+    cy = 4 * model.BOLTZMANN * temperature * y.real
+    closed, closed_cy = model.close_port(y[None], cy[None], np.array([1 / complex(8.0, 80.0)]), temperature,
+                                         port=port)
+    assert closed_cy[0] == pytest.approx(4 * model.BOLTZMANN * temperature * closed[0].real, rel=1e-6)
+    # the closing part's own noise is needed for equilibrium: at 0 K it would be missing
+    _, without = model.close_port(y[None], cy[None], np.array([1 / complex(8.0, 80.0)]), 0.0, port=port)
+    assert np.max(abs(closed_cy[0] - without[0])) > 1e-3 * np.max(abs(closed_cy[0]))
+
+
+# Bands and the collector tank
+
+def test_band_figure_names():
+    assert model.BAND_5G9.figure("nf_error_db") == "nf_error_db"
+    assert model.BAND_5G2.figure("nf_error_db") == "nf_5g2_error_db"
+    assert model.BAND_5G2.figure("iip3_dbm") == "iip3_5g2_dbm"
+    assert model.BAND_5G2.figure("s21_band_min_db") == "s21_5g2_band_min_db"
+
+
+def test_q10_inductor_loss_at_5g2():
+    inductance = 2.2e-9
+    z = model.inductor_impedance(np.array([0.0, 5.2e9, 5.9e9]), inductance)
+    # R = 2 pi 5.9 GHz L / 10 at every frequency, so Q is 10 x 5.2 / 5.9 at 5.2 GHz
+    assert z.real == pytest.approx(np.full(3, 2 * math.pi * 5.9e9 * 2.2e-9 / 10))
+    assert z[1].imag / z[1].real == pytest.approx(10 * 5.2 / 5.9, rel=1e-9)
+    assert z[1].imag / z[1].real == pytest.approx(8.8136, rel=1e-4)
+    assert z[2].imag / z[2].real == pytest.approx(10.0, rel=1e-9)
+    at_q8 = model.inductor_impedance(5.2e9, inductance, q=8)[0]
+    assert at_q8.imag / at_q8.real == pytest.approx(8 * 5.2 / 5.9, rel=1e-9)
+
+
+def tank_core(capacitance, conductance=1e-4):
+    """A four-port whose port 4 is a capacitance and conductance alone, the other ports 20 mS each."""
+    f = np.geomspace(1e8, 2e10, 400)
+    y = np.zeros((f.size, 4, 4), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = y[:, 2, 2] = 0.02
+    y[:, 3, 3] = conductance + 2j * math.pi * f * capacitance
+    return model.CoreBlock(f=f, y=y, noise_f=5.9e9, noise_y=y[0], noise_cy=np.eye(4) * 1e-22)
+
+
+def test_band_switch_moves_a_known_tank_by_the_expected_ratio():
+    passives = model.Passives(lb=1e-15, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0, lc=2.2e-9)
+    pads = model.Pads(rf_in=clamp(), rf_out=clamp())
+    inductance = passives.lc
+    resistance = 2 * math.pi * 5.9e9 * inductance / 10
+    c_low = 1 / ((2 * math.pi * 5.9e9) ** 2 * inductance)
+    c_band = c_low * ((5.9 / 5.2) ** 2 - 1)
+    found, lossless = {}, {}
+    for name, capacitance in (("low", c_low), ("high", c_low + c_band)):
+        found[name] = model.tank_resonance(tank_core(capacitance), passives, pads, model.T0, 5.5e9)
+        lossless[name] = model.tank_resonance(tank_core(capacitance), dataclasses.replace(passives, q=1e9), pads,
+                                              model.T0, 5.5e9)
+        # the series loss of L pulls a parallel tank down: w^2 = 1 / (L C) - (R / L)^2
+        exact = math.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2) / (2 * math.pi)
+        assert found[name] == pytest.approx(exact, rel=2e-4)
+    assert lossless["high"] / lossless["low"] == pytest.approx(5.2 / 5.9, rel=2e-4)
+    assert lossless["low"] == pytest.approx(5.9e9, rel=2e-4)
+    # at Q 10 the loss pulls the 5.9 GHz tank down by sqrt(1 - 1/Q^2) and the loaded one a little more
+    assert found["low"] == pytest.approx(5.9e9 * math.sqrt(0.99), rel=2e-4)
+    assert found["high"] / found["low"] == pytest.approx(math.sqrt(((5.2 / 5.9) ** 2 - 0.01) / 0.99), rel=2e-4)
+
+
+@pytest.mark.parametrize("near, expected", [(2e9, 3e9), (6e9, 5e9), (4.2e9, 5e9)])
+def test_resonance_takes_the_rising_crossing_nearest(near, expected):
+    f = np.linspace(1e9, 7e9, 61)
+    # rising through zero at 3 and 5 GHz, falling at 4 GHz
+    susceptance = (f - 3e9) * (f - 4e9) * (f - 5e9) / 1e27
+    assert model.resonance(f, susceptance, near) == pytest.approx(expected, rel=1e-6)
+
+
+def test_resonance_without_a_crossing_fails():
+    f = np.linspace(1e9, 7e9, 61)
+    with pytest.raises(model.ModelError):
+        model.resonance(f, -np.ones_like(f), 5e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_extremes_take_the_least_gain_and_the_greatest_reflection(order):
+    s = np.zeros((3, 2, 2), dtype=complex)
+    s[:, 1, 0] = np.array([10 ** (12 / 20), 10 ** (10 / 20), 10 ** (11 / 20)])[::order]
+    s[:, 0, 0] = np.array([10 ** (-20 / 20), -(10 ** (-10 / 20)), 10 ** (-15 / 20)])[::order]
+    least, greatest = model.band_extremes(s)
+    assert least == pytest.approx(10.0)
+    assert greatest == pytest.approx(-10.0)
+
+
+def band_blocks(band, core=True, pads=True):
+    arguments = core_arrays()
+    arguments["noise_f"] = band.f_noise
+    clamps = model.Pads(rf_in=clamp(noise_f=band.f_noise), rf_out=clamp(noise_f=band.f_noise))
+    return model.BandBlocks(band, model.CoreBlock(**arguments) if core else None, clamps if pads else None)
+
+
+@pytest.mark.parametrize("missing", ["5g9", "5g2"])
+def test_a_band_without_block_results_fails(missing):
+    results = {band.tag: band_blocks(band) for band in model.BANDS if band.tag != missing}
+    with pytest.raises(model.ModelError, match=missing):
+        model.every_band(results)
+    results[missing] = None
+    with pytest.raises(model.ModelError, match=missing):
+        model.every_band(results)
+
+
+def test_both_bands_are_returned_in_order():
+    results = {band.tag: band_blocks(band) for band in reversed(model.BANDS)}
+    assert [blocks.band for blocks in model.every_band(results)] == list(model.BANDS)
+
+
+@pytest.mark.parametrize("band", model.BANDS)
+@pytest.mark.parametrize("part", ["core", "pads"])
+def test_band_blocks_without_a_core_or_clamps_fail(band, part):
+    with pytest.raises(model.ModelError):
+        band_blocks(band, **{part: False})
+
+
+def test_band_blocks_with_the_other_band_noise_frequency_fail():
+    arguments = core_arrays()
+    arguments["noise_f"] = 5.9e9
+    pads = model.Pads(rf_in=clamp(noise_f=5.2e9), rf_out=clamp(noise_f=5.2e9))
+    with pytest.raises(model.ModelError):
+        model.BandBlocks(model.BAND_5G2, model.CoreBlock(**arguments), pads)
+
+
+def write_core_tables(folder, band, y, cy):
+    """Core deck tables of one band as wrdata writes them, the same Y at every frequency."""
+    names = [f"Y_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+    noise_names = names + [f"Cy_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+    parts = {"sweep": (np.geomspace(1e8, 2e10, 5), names), "band": (np.linspace(*band.edges, 3), names),
+             "noise": (np.array([band.f_noise]), noise_names)}
+    for part, (frequencies, columns) in parts.items():
+        header = " frequency " + " ".join(f"{name} {name}" for name in columns)
+        rows = []
+        for f in frequencies:
+            values = [(y if name[0] == "Y" else cy)[int(name[-3]) - 1, int(name[-1]) - 1] for name in columns]
+            rows.append(f" {f:.9e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values))
+        (folder / f"core_{band.tag}_{part}.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("written, wanted", [("5g9", "5g2"), ("5g2", "5g9")])
+def test_core_tables_of_each_band_are_read_and_a_missing_band_fails(tmp_path, written, wanted):
+    bands = {band.tag: band for band in model.BANDS}
+    y = np.eye(4, dtype=complex) * 0.02 + 0.001j
+    write_core_tables(tmp_path, bands[written], y, np.eye(4) * 1e-22)
+    passives = model.Passives(lb=2e-9, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0, lc=2.2e-9)
+    core = model_bench.core_block(tmp_path, passives, bands[written])
+    assert core.noise_f == pytest.approx(bands[written].f_noise)
+    # the feed branches of ports 3 and 4 are taken out of their own diagonals alone
+    f = bands[written].f_noise
+    assert core.noise_y[3, 3] == pytest.approx(y[3, 3] - model_bench.feed_admittance(np.array([f]), 2.2e-9)[0])
+    assert core.noise_y[2, 2] == pytest.approx(y[2, 2] - model_bench.feed_admittance(np.array([f]), 0.1e-9)[0])
+    assert core.noise_y[0, 0] == pytest.approx(y[0, 0])
+    with pytest.raises(SimulationError):
+        model_bench.core_block(tmp_path, passives, bands[wanted])
+
+
+@pytest.mark.parametrize("band", model.BANDS)
+def test_block_decks_hold_the_band_pin_and_the_collector_port(band):
+    passives, loads = model_bench.top_level(CASES / "top_level.spice")
+    deck = model_bench.core_deck("header", "cells", passives, loads, 31, band)
+    level = "{vdd_logic}" if band.band_high else "0"
+    assert f"vband band 0 {level}\n" in deck
+    assert f"sp lin 1 {band.f_noise:g} {band.f_noise:g} 1" in deck
+    assert f"sp lin {band.points} {band.edges[0]:g} {band.edges[1]:g}" in deck
+    # Lc's loss carries the DC current past port 4, which leaves Lc out of the deck
+    assert "rfeed4 feed4 col 8.15557 noisy=0" in deck
+    assert "xlc " not in deck
+    extractor = model_bench.extractor_deck("header", "cells", passives, loads, 31, model_bench.EXTRACTOR_SOURCES, band)
+    assert "vshortc feed col 0" in extractor and "xlc " not in extractor
+    assert f"noise v(rf_out) vs lin 1 {band.f_noise:g}" in extractor
+    assert f"vband band 0 {level}\n" in extractor
+    esd = model_bench.esd_deck("header", "cells", passives, loads, 31, band)
+    assert f"vband band 0 {level}\n" in esd and "xlc feed col" in esd
+
+
+# Bypass pad from the top level
+
+def test_parallel_ground_wires_with_coupling():
+    inductance, coupling, resistance = 0.5e-9, 0.3, 0.1
+    mutual = coupling * inductance
+    package = model.Package(rf_in=(0.1, 0.5e-9), rf_out=(0.1, 0.5e-9), ground_resistance=np.full(2, resistance),
+                            ground_inductance=np.array([[inductance, mutual], [mutual, inductance]]), lb_bond=0.5e-9)
+    f = 5.9e9
+    expected = (resistance + 2j * math.pi * f * inductance * (1 + coupling)) / 2
+    assert package.ground_impedance(f)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_project_package_is_read():
+    package = model_bench.package_parts()
+    assert package.ground_resistance.size == 8
+    assert package.lb_bond == pytest.approx(0.5e-9)
+    assert package.rf_in == pytest.approx((0.1, 0.5e-9))
+    assert package.rf_out == pytest.approx((0.1, 0.5e-9))
+    assert package.ground_inductance[3, 4] == pytest.approx(0.15e-9)
+    assert package.ground_inductance[3, 5] == 0
+    # eight wires with neighbours coupled by 0.3 come to about 0.094 nH
+    l_eff = package.ground_impedance(1e9)[0].imag / (2 * math.pi * 1e9)
+    assert l_eff == pytest.approx(0.0941e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("broken", ["rgnd3 gnd3 0 {rwire}", " lb_bond={lrf}", "rrf_out rf_out_w rf_out {rwire}"])
+def test_package_with_a_part_missing_fails(tmp_path, broken):
+    text = model_bench.PACKAGE.read_text()
+    assert broken in text
+    path = tmp_path / "package.inc"
+    path.write_text(text.replace(broken, ""))
+    with pytest.raises(model.ModelError):
+        model_bench.package_parts(path)
+
+
+def t_network(za, zb, zc):
+    return np.array([[za + zc, zc], [zc, zb + zc]], dtype=complex)
+
+
+def test_common_ground_of_a_resistive_tee_at_temperature():
+    # a tee of resistors and a reactance at 350 K; the ground impedance adds to its shunt arm
+    temperature = 350.0
+    za, zb, zc, zg = complex(20, 5), complex(35, -10), complex(60, 0), complex(4, 30)
+    z = t_network(za, zb, zc)
+    y = np.linalg.inv(z)
+    net = model.noisy_from_y(F, y[None], (4 * model.BOLTZMANN * temperature * y.real)[None])
+    grounded = model.common_ground(net, np.array([zg]), temperature)
+    y_expected = np.linalg.inv(t_network(za, zb, zc + zg))
+    expected = model.noisy_from_y(F, y_expected[None], (4 * model.BOLTZMANN * temperature * y_expected.real)[None])
+    assert grounded.s[0] == pytest.approx(expected.s[0], rel=1e-9)
+    assert grounded.nf(50.0)[0].real == pytest.approx(expected.nf(50.0)[0].real, rel=1e-9)
+    noiseless = model.common_ground(net, np.array([zg]))
+    assert noiseless.s[0] == pytest.approx(expected.s[0], rel=1e-9)
+
+
+# Levels of the two-tone runs
+
+def cancelling_tones(depth):
+    """Tones whose IM3 carries a fifth-order part of relative size depth at -40 dBm: IIP3 -10 dBm without it."""
+    asked = []
+
+    def measure(levels):
+        asked.append(list(levels))
+        return [(10 ** (level / 20), 10 * 10 ** (3 * level / 20) * (1 + depth * 10 ** ((level + 40) / 10)))
+                for level in levels]
+
+    return measure, asked
+
+
+def test_stepped_intercept_moves_down_until_the_slope_is_three():
+    measure, asked = cancelling_tones(0.5)
+    fit = model.stepped_intercept(measure, (-45.0, -40.0))
+    assert asked == [[-45.0, -40.0], [-50.0], [-55.0]]
+    assert (fit["level_low_dbm"], fit["level_high_dbm"]) == (-55.0, -50.0)
+    assert fit["im3_slope"] == pytest.approx(3.0, abs=0.1)
+    factors = [1 + 0.5 * 10 ** ((level + 40) / 10) for level in (-55.0, -50.0)]
+    assert fit["iip3_dbm"] == pytest.approx(-10 - np.mean([10 * math.log10(f) for f in factors]), abs=1e-6)
+
+
+def test_stepped_intercept_keeps_levels_where_the_slope_is_three():
+    measure, asked = cancelling_tones(0.0)
+    fit = model.stepped_intercept(measure, (-40.0, -45.0))
+    assert asked == [[-40.0, -45.0]]
+    assert fit["iip3_dbm"] == pytest.approx(-10.0, abs=1e-9)
+    assert (fit["level_low_dbm"], fit["level_high_dbm"]) == (-45.0, -40.0)
+
+
+def test_stepped_intercept_fails_after_its_steps():
+    measure, asked = cancelling_tones(5.0)
+    with pytest.raises(model.ModelError, match="2 steps"):
+        model.stepped_intercept(measure, (-45.0, -40.0))
+    assert len(asked) == 3
+
+
+def test_stepped_intercept_does_not_step_past_garbled_tones():
+    asked = []
+
+    def measure(levels):
+        asked.append(levels)
+        return [(1e-2, float("nan")) for _ in levels]
+
+    with pytest.raises(model.ModelError):
+        model.stepped_intercept(measure, (-45.0, -40.0))
+    assert len(asked) == 1
 
 
 # Linearity
@@ -314,9 +666,9 @@ def test_trim_blocks_reject_missing_or_garbled_results(broken):
 # Block results
 
 def core_arrays():
-    y = np.tile(np.eye(3, dtype=complex) * 0.02, (4, 1, 1))
+    y = np.tile(np.eye(4, dtype=complex) * 0.02, (4, 1, 1))
     return dict(f=np.array([1e8, 1e9, 5.9e9, 2e10]), y=y, noise_f=5.9e9, noise_y=y[2],
-                noise_cy=np.eye(3) * 1e-22)
+                noise_cy=np.eye(4) * 1e-22)
 
 
 @pytest.mark.parametrize("broken", ["nan", "shape", "cy", "length"])
@@ -328,7 +680,7 @@ def test_core_block_rejects_missing_or_garbled_results(broken):
     elif broken == "shape":
         arguments["y"] = arguments["y"][:, :2, :2]
     elif broken == "cy":
-        arguments["noise_cy"] = -np.eye(3) * 1e-22
+        arguments["noise_cy"] = -np.eye(4) * 1e-22
     else:
         arguments["f"] = arguments["f"][:3]
     with pytest.raises(model.ModelError):
@@ -377,7 +729,8 @@ def test_top_level_passives_are_read():
     assert passives.emitter_route == pytest.approx(0.07e-9)
     assert passives.rf_in_load == pytest.approx(33e-15)
     assert loads["base_in"] == "15f"
-    assert passives.parameter_line == ".param lb=2e-09 le=1.5e-10 lroute_emit=4e-11 lroute_degen=3e-11"
+    assert passives.lc == pytest.approx(2.2e-9)
+    assert passives.parameter_line == ".param lb=2e-09 le=1.5e-10 lc=2.2e-09 lroute_emit=4e-11 lroute_degen=3e-11"
 
 
 def test_top_level_parameter_overrides_follow_the_expressions():
@@ -447,15 +800,15 @@ def test_esd_probe_without_the_noise_frequency_fails():
         model.esd_from_probe(f, probe, 1.0, 5.9e9, noise)
 
 
-def clamp(conductance=0.0, capacitance=0.0, current=0.0):
-    f = np.array([1e8, 1e9, 5.9e9, 2e10])
+def clamp(conductance=0.0, capacitance=0.0, current=0.0, noise_f=5.9e9):
+    f = np.array([1e8, 1e9, noise_f, 2e10])
     y = conductance + 2j * math.pi * f * capacitance
-    return model.EsdBlock(f=f, y=y, noise_f=5.9e9, noise_y=complex(y[2]), noise_current=current)
+    return model.EsdBlock(f=f, y=y, noise_f=noise_f, noise_y=complex(y[2]), noise_current=current)
 
 
 def bare_passives():
     # Lb of 1 fH keeps skrf's noise parameters finite and adds 4 micro-ohm
-    return model.Passives(lb=1e-15, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0)
+    return model.Passives(lb=1e-15, le=0.1e-9, emitter_route=0.0, rf_in_load=0.0, lc=2.2e-9)
 
 
 @pytest.mark.parametrize("resistance, factor", [(50.0, 2.0), (100.0, 1.5)])
@@ -516,8 +869,52 @@ def test_esd_tables_without_noise_figure_fail(tmp_path):
     for part, frequencies in rows.items():
         lines = [f" {f:g} 0 {-1 / (2 * math.pi * f * 1e-13):g} 0 {-1 / (2 * math.pi * f * 1e-13):g}"
                  for f in frequencies]
-        (tmp_path / f"esd_{part}.txt").write_text(header + "\n".join(lines) + "\n")
+        (tmp_path / f"esd_5g9_{part}.txt").write_text(header + "\n".join(lines) + "\n")
     pads = model_bench.esd_blocks(tmp_path, {"esd_rf_in_noise_v": 1e-9, "esd_rf_out_noise_v": 1e-9})
     assert pads.rf_out.noise_y.imag == pytest.approx(2 * math.pi * 5.9e9 * 1e-13, rel=1e-4)
     with pytest.raises(SimulationError):
         model_bench.esd_blocks(tmp_path, {"esd_rf_in_noise_v": 1e-9})
+
+
+# Record of NF and S21 against inductor Q
+
+def q_log(q_values, offset=0.0):
+    lines = []
+    for q in q_values:
+        lines += [f"q{q}_nf_db = {1.5 + offset + 1 / q:.6g}", f"q{q}_s21_band_min_db = {16 - 1 / q:.6g}",
+                  f"q{q}_nf_5g2_db = {1.4 + 1 / q:.6g}", f"q{q}_s21_5g2_band_min_db = {16.2 - 1 / q:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_q_table_is_written_when_a_run_fails_and_then_fails(tmp_path):
+    for corner_name, text in (("tt", q_log(model_bench.INDUCTOR_Q)),
+                              ("slow_hot", "model: core_5g2 failed: timestep too small\n")):
+        (tmp_path / "spec" / "inductor_q" / corner_name).mkdir(parents=True)
+        (tmp_path / "spec" / "inductor_q" / corner_name / "command.log").write_text(text)
+    table = tmp_path / "inductor_q.csv"
+    assert model_bench.q_table(tmp_path, table) == 1
+    rows = [line.split(",") for line in table.read_text().splitlines()]
+    assert rows[0] == model_bench.Q_COLUMNS
+    good = [row for row in rows[1:] if row[0] == "tt"]
+    assert [row[1] for row in good] == [str(q) for q in model_bench.INDUCTOR_Q]
+    assert all(row[-1] == "ok" for row in good)
+    assert float(good[0][2]) == pytest.approx(1.5 + 1 / 8, abs=1e-3)
+    assert float(good[-1][5]) == pytest.approx(16.2 - 1 / 15, abs=5e-3)
+    bad = [row for row in rows[1:] if row[0] == "slow_hot"]
+    assert len(bad) == len(model_bench.INDUCTOR_Q)
+    assert all(row[-1].startswith("failed") for row in bad)
+
+
+def test_q_table_with_a_missing_figure_fails(tmp_path):
+    (tmp_path / "spec" / "inductor_q" / "tt").mkdir(parents=True)
+    text = q_log(model_bench.INDUCTOR_Q).replace("q12_nf_5g2_db", "q12_nf_5g2_dbx")
+    (tmp_path / "spec" / "inductor_q" / "tt" / "command.log").write_text(text)
+    assert model_bench.q_table(tmp_path, tmp_path / "inductor_q.csv") == 1
+    rows = (tmp_path / "inductor_q.csv").read_text().splitlines()
+    assert sum(row.endswith("ok") for row in rows) == len(model_bench.INDUCTOR_Q) - 1
+
+
+def test_q_table_without_runs_is_written_and_fails(tmp_path):
+    table = tmp_path / "inductor_q.csv"
+    assert model_bench.q_table(tmp_path / "nothing", table) == 1
+    assert "failed" in table.read_text()

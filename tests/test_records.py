@@ -116,3 +116,35 @@ def test_route_missing_a_percent_fails(tmp_path):
     assert [row["status"] for row in rows][:2] == ["ok", "ok"]
     assert rows[2]["status"].startswith("failed")
     assert records.main(["route", str(tmp_path), str(tmp_path / "route.csv")]) == 1
+
+
+def test_power_order_record_names_each_order_and_keeps_failures(tmp_path):
+    late_vcc = tmp_path / "vcc_late/spec/power_order/tt_vcc_up_2.1u"
+    late_logic = tmp_path / "logic_late/spec/power_order/fast_cold_logic_up_2.1u"
+    late_vcc.mkdir(parents=True)
+    late_logic.mkdir(parents=True)
+    (late_vcc / "run.log").write_text("final_code = 32\nsettle_us = 0.827\ncore_error_pct = 0.64\n"
+                                      "core_peak_ma = 3.01\nvce_peak_v = 0.99\n")
+    (late_logic / "run.log").write_text("final_code = 30\nError: timestep too small\n")
+    rows = records.power_order(tmp_path, tmp_path / "power_order.csv")
+    by_order = {row["order"]: row for row in rows}
+    assert by_order["vdd_logic up 1 us before vcc"]["corner"] == "tt"
+    assert by_order["vdd_logic up 1 us before vcc"]["status"] == "ok"
+    assert by_order["vcc up 1 us before vdd_logic"]["corner"] == "fast_cold"
+    assert by_order["vcc up 1 us before vdd_logic"]["status"].startswith("failed: no settle_us")
+    assert records.main(["power_order", str(tmp_path), str(tmp_path / "again.csv")]) == 1
+
+
+def test_power_order_without_runs_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.power_order(tmp_path, tmp_path / "power_order.csv")
+
+
+def test_two_tone_record_reads_the_bench_it_is_given(tmp_path):
+    run = tmp_path / "spec/two_tone_5g2/fast_cold"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text((CASES / "two_tone_command.log").read_text())
+    rows = records.two_tone(tmp_path, tmp_path / "two_tone_5g2.csv", bench="two_tone_5g2")
+    assert rows[0]["status"] == "ok"
+    with pytest.raises(records.RecordError):
+        records.two_tone(tmp_path, tmp_path / "two_tone.csv")

@@ -74,7 +74,7 @@ chain = ["iref"] + [f"refchain{index}" for index in range(1, 6)]
 for index in range(5):
     rppd(f"RREF_{index}", chain[index], chain[index + 1], "2e-6", "2.816e-6",
          note="R_ref = 5 R_Erep units at 100 uA" if index == 0 else "")
-rppd("RHALF", chain[5], "vss", "18e-6", "0.5e-6", note="11 ohm: centres the truncating SAR on the corners and the mismatch runs")
+rppd("RHALF", chain[5], "vss", "23.5e-6", "0.5e-6", note="8.5 ohm centres the truncating SAR between the corners' nominal crossings")
 
 # Two diode drops under a divider split VCE between Q1 and Q2
 sheet.group("Cascode-base stack")

@@ -39,8 +39,8 @@ T {R_Erep unit 400 ohm: 0.2 V at 0.5 mA} 3140.5 974 0 0 0.25 0.25 {}
 T {R_iso 5 kohm: low-band shunt
 conductance, 0.25 dB NF} 100 1256 0 0 0.25 0.25 {}
 T {R_ref = 5 R_Erep units at 100 uA} 432 1273 0 0 0.25 0.25 {}
-T {11 ohm: centres the truncating SAR
-on the corners and the mismatch runs} 1910 1256 0 0 0.25 0.25 {}
+T {8.5 ohm centres the truncating SAR
+between the corners' nominal crossings} 1910 1256 0 0 0.25 0.25 {}
 T {7.7 kohm: 60 uA stack, 0.1 mA budget} 100 1572 0 0 0.25 0.25 {}
 T {8.3 kohm: 0.52 of vcc above two
 VBE, so Q1 avalanches little} 484 1555 0 0 0.25 0.25 {}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1370 1385 0 0 {name=l98 lab=refchain4}
 C {sg13g2_pr/rppd.sym} 1650 1355 0 0 {name=RREF_4 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 1650 1325 0 0 {name=l99 lab=refchain4}
 C {lab_pin.sym} 1650 1385 0 0 {name=l100 lab=refchain5}
-C {sg13g2_pr/rppd.sym} 1930 1355 0 0 {name=RHALF model=rppd w=18e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1930 1355 0 0 {name=RHALF model=rppd w=23.5e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 1930 1325 0 0 {name=l101 lab=refchain5}
 C {lab_pin.sym} 1930 1385 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/rppd.sym} 120 1654 0 0 {name=RTOP model=rppd w=1e-6 l=29.3e-6 b=0 m=1 body=vss spiceprefix=X}

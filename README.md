@@ -1,11 +1,12 @@
 # finebias-lna
 
-finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GHz), hard IP on IHP SG13G2. An emitter-degenerated npn13G2 cascode with a deliberately undersized input device drives a Q-10 tank matched to 50 ohm. A replica mirror sets the 2.5 mA core current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim that current against a bench reference.
+finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GHz), hard IP on IHP SG13G2. An emitter-degenerated npn13G2 cascode with a deliberately undersized input device drives a Q-10 tank matched to 50 ohm. A replica mirror sets the 2.5 mA core current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim that current against a bench reference. A static pin, band, switches a capacitor into the collector tank for a second band at 5.15 to 5.25 GHz.
 
 ```
- vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ── cmim ──┬─ rf_out (pad, ESD)
-      │ cascode-base │              └ 10 pF                 └ 1.5 k
-      │ stack + decap└─────────────── Q2
+ vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
+      │ cascode-base │              └ 10 pF       │         └ 1.5 k
+      │ stack + decap│                            └ C_band ─ hv switch to vss ◄─ band (level-shifted)
+      │              └──────────────────────────── Q2
       └ R_damp ─ C_vcc (25 pF)
  rf_in (pad, ESD) ─ Lb ── Cb ─┬─ Q1 (8 x Nx=5)
                               │   └ emit ─ Le ─ degen ─ R_E ∥ C_E (101 pF, bottom plates on vss) ─ vss
@@ -92,7 +93,7 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in CI, which took 12.5 minutes on a clean clone with an empty HOME (run of b217f77). signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch row on IIP3, which gates nothing. The crossings of the ranges run outside CI with `make crossings`.
 
-Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA at tt and fast_cold beside the model), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) and the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row).
+Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA beside the model, at tt and fast_cold in the 5.9 GHz band and at fast_cold in the 5.2 GHz band), `make inductor-q` (the model's NF and S21 in both bands against inductor Q from 8 to 15), `make power-order` (the start-up with either rail up 1 us before the other), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row), and the band switch's gate wired to the band pin at the logic level in place of the level shifter's output (caught by the band_switch_gain row).
 
 | Path | Contents |
 |---|---|

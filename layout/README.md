@@ -79,7 +79,8 @@ level, 1.8 ohm) from their lower head, so R_Erep/R_E stays exactly 5. Those 1.8 
 unit. The R_ref chain carries about 6 ohm of its own (0.30% of R_ref): 2.5 ohm in the iref route from
 the pin, 2.6 ohm in the links and bridges and 1.0 ohm in R_half's drop to ground. R_ref/R_Erep
 therefore reads about 0.15% low in the drawn part. The capacitance-only extraction does not see
-it, and R_half (11.1 ohm) is set from the simulated trim (doc/design_notes.rst).
+it, and R_half (8.5 ohm) is set from the nominal crossings of the simulated trim at the five corners
+(doc/design_notes.rst).
 
 ## DC emitter return
 
