@@ -8,6 +8,10 @@ pairs. A slow wafer can sit on a 2.7 V supply, a fast one can run hot on
 2.4 V, and the poly resistors, MIM capacitors and HBTs are made in separate
 steps, so their spreads are independent of each other.
 
+The tables below were run before the 5.2 GHz band was added and Lb moved to
+2.5 nH, and have not been rerun since; they hold for the 5.9 GHz band of the
+IP as it was then.
+
 These crossings matter for finebias-lna in a few places. The trim rests on
 rppd ratios and on the ratio of core to replica current, and only at a
 crossing do the resistors and the HBTs move in opposite directions. The tank

@@ -221,8 +221,9 @@ the start-up testbench does, sends a -20 dBm 5.2 GHz tone from 2.55 us,
 raises band at 2.6 us with the tone present, lowers it again at 2.9 us,
 and then drops and raises enable for a second search. The core current
 after the flip stays within 0.05% of its trimmed value, no HBT exceeds the
-1.5 V row, and the second search ends on the same code as the first at
-every corner. The output settles to within 1% of its final amplitude
+1.5 V row, and the second search ends within one code of the first at every
+corner (31 then 32 at tt, where the crossing lies at code 31.99, and the
+same code at the other four). The output settles to within 1% of its final amplitude
 (RMS over 13-cycle windows) 35 ns (fast_cold) to 115 ns (slow_hot) after
 the band pin rises.
 
@@ -252,8 +253,8 @@ output tuning down by about 0.5%, some 30 MHz.
 
 The second table comes from the start-up testbench's 20 mismatch samples of
 the bias path (fixed seeds, extracted core) at tt and fast_hot. The trim
-takes the spread before trim, whose mean is 2.03% high at fast_hot,
-down to a spread whose mean lies within 0.35% of 2.5 mA. The model's
+takes the spread before trim, whose mean is 1.88% high at fast_hot,
+down to a spread whose mean lies within 0.37% of 2.5 mA. The model's
 prediction of the same spread over 10,000 draws is in the Model section.
 
 .. image:: datasheet_sparams.png
@@ -266,9 +267,9 @@ Package
 The package testbench (benches/package.sp) bonds the IP as an integrator
 would and runs at every corner. Its rows are in the results table above
 (package_s21, package_s11, package_nf, package_k, package_mu and
-ground_return). With the package, S21 is least at slow_hot (13.06 dB), and
-K is least there too, 1.35 at the top of the sweep (20.0 GHz in a copy of
-the package deck at slow_hot that prints where K is least).
+ground_return) and in the 5.2 GHz band (package_5g2, with the band pin
+high). With the package, S21 is least at slow_hot (12.81 dB in the 5.9 GHz
+band and 13.67 dB in the 5.2 GHz band), and K is least there too (1.24).
 
 .. list-table:: Package model of the package testbench
    :header-rows: 1
@@ -303,9 +304,11 @@ ESD
 Each RF pad carries the kit's diodevdd_2kv (pad to vcc) and diodevss_2kv
 (vss to pad), about 51 fF with 6 to 8 ohm in series, and the pad's own metal,
 an 80 um pad of TopMetal2 over TopMetal1 estimated at 48 fF to substrate.
-Both are in every testbench, and the input match is set with them. They cost
-0.036 dB of NF at tt and 0.026 dB at slow_hot (esd_nf_cost_db of the noise
-testbench in the sign-off run, extracted core, which shrinks the diodes and the pad metal at the same match).
+Both are in every testbench, and the input match is set with them. They
+change the NF by +0.008 dB at tt and -0.019 dB at slow_hot (esd_nf_cost_db of
+the noise testbench in the sign-off run, extracted core, which shrinks the
+diodes and the pad metal at the same match), because with Lb at 2.5 nH their
+capacitance is part of the input match.
 
 .. list-table:: 2 kV zap paths
    :header-rows: 1
@@ -340,7 +343,11 @@ level of a 5.9 GHz tone from 50 ohm at the rf_in pad, with no package, to
 the largest level at which no HBT exceeds 1.5 V in a 40 ns transient with
 4 ps steps. It runs the five corners at 2.7 V and the slow corners at 2.4 V
 with the tone stepped on, then the lowest of them with the tone ramped over
-20 ns (doc/records/input_limit.csv, extracted core).
+20 ns (doc/records/input_limit.csv, extracted core). The record was run
+before the 5.2 GHz band and the move of Lb to 2.5 nH, and was not rerun. In
+the sign-off run the rated -20 dBm tone takes Q2 to 1.44 V at fast_cold at
+5.9 GHz (vce_startup) and to 1.49 V at 5.2 GHz with the band pin high
+(band_vce), so the margin is smallest in the 5.2 GHz band.
 
 .. include:: datasheet_input_limit.inc
 
@@ -443,24 +450,30 @@ Records too long for CI use the model. ``make model-sweep`` runs the model's
 RF part over supply and temperature at tt (doc/records/model_sweep.csv), and
 ``make model-corners`` runs the whole model at the five corners with the
 trim distribution (doc/records/model_corners.csv). ``make two-tone`` runs
-two-tone transients of the whole LNA at tt and fast_cold, with tones of -45
-and -40 dBm, beside the model built in the same run
-(doc/records/two_tone.csv).
+two-tone transients of the whole LNA at tt and fast_cold in the 5.9 GHz band
+and at fast_cold in the 5.2 GHz band, with tones of -45 and -40 dBm, beside
+the model built in the same run (doc/records/two_tone.csv and
+two_tone_5g2.csv). The model-sweep and model-corners records, and the trim
+distribution and model-sweep plots drawn from them, were last run on the IP
+before the 5.2 GHz band (Lb at 2.0 nH, commit ea42f3a) and were not rerun
+since. The sign-off run's model figures at the five corners are in the
+results table.
 
 .. include:: datasheet_records.inc
 
-The whole LNA's two-tone transients read an IIP3 of -13.09 dBm at tt and
--14.92 dBm at fast_cold, and the model built in the same run reads the same
-to within 0.006 dB, with an IM3 slope of 3.00 and 2.99 between the two
-levels. The model's IIP3 rises with temperature (from -14.0 dBm at
--40 C to -11.9 dBm at 105 C at tt) and hardly moves with the supply. The
-stretch row asks for -12 dBm or more, which the model meets only at
-slow_hot (-11.08 dBm) and misses by 1.09 dB at tt, 1.10 dB at slow_cold,
-0.64 dB at fast_hot and 2.92 dB at fast_cold (sign-off run). Before the
-package the model took IIP3 from one level of -30 dBm, already past the
-range where the IM3 slope is 3, and read -13.83 dBm at fast_cold.
-doc/design_notes.rst records three attempts with a larger Le and why none
-was kept.
+The whole LNA's two-tone transients read an IIP3 of -12.76 dBm at tt and
+-14.80 dBm at fast_cold in the 5.9 GHz band, and -15.93 dBm at fast_cold in
+the 5.2 GHz band, and the model built in the same run reads the same to
+within 0.01 dB, with an IM3 slope between 2.99 and 3.01 (doc/records,
+run with R_half at 11.1 ohm, before it moved to 8.5 ohm). In the sign-off
+run the model's IIP3 is 1.0 to 1.4 dB lower in the 5.2 GHz band than in the
+5.9 GHz band at every corner. The stretch rows ask for -12 dBm or more, which the model meets
+only at slow_hot in either band; the sign-off run's figures are in the
+results table, and the worst is fast_cold in the 5.2 GHz band. The
+second-order product at the tone spacing sets this, through the 29 ohm
+that R_E parallel C_E presents at 50 MHz. doc/design_notes.rst records three
+attempts with a larger Le, and three for both bands (a larger C_E, a MOS
+capacitor to vcc and an emitter bypass pin), and why none was kept.
 
 ``make inductor-q`` takes the same block runs at tt, slow_hot and fast_cold
 and closes Lb, Le and Lc at each Q from 8 to 15 (stated at 5.9 GHz, the
@@ -510,7 +523,7 @@ lna_load's feed and in pins, the collector. Lb centres the input match
 between the two bands. Their loss sets much of the result. Lb's loss is the largest single
 part of the NF. The model splits the NF by Friis into the front end (the
 rf_in pad with its ESD, and Lb) and the core, and the front end takes
-0.66 dB at tt and 0.77 dB at slow_hot (nf_front_share_db of the model
+0.81 dB at tt and 0.94 dB at slow_hot (nf_front_share_db of the model
 testbench in the sign-off run). Le's DC
 resistance is matched in the replica by RRET (2.70 ohm) on the assumption of
 0.334 ohm (0.09 nH at Q 10), and Lc's Q together with the rsil de-Q sets the
