@@ -81,18 +81,22 @@ logic: ## the SAR's self-checking bench and reset test in Icarus
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Core layout, drawn by the Magic script over the kit's PCells
-layout: build/gds/lna_core.gds ## the lna_core GDS from its Magic script and the schematic's device sizes
+# Drawn cells: each has a Magic script layout/CELL.tcl over the kit's PCells, sharing layout/draw.tcl
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+layout: $(DRAWN:%=build/gds/%.gds) ## every drawn cell's GDS from its Magic script and the schematic's device sizes
 
-# Device sizes come from the schematic's netlist; Magic runs in its own folder so no stale .mag is loaded
-build/gds/lna_core.gds: build/xschem/lna_core.spice layout/lna_core.tcl layout/pcells.py
+# Kit cells that a script draws beside the netlist's devices, as NAME=PCELL:key=value,...
+PCELLS_rf_esd ?=
+
+# Device sizes come from the schematic's netlist; Magic runs in a folder of the cell's own so no stale .mag is loaded
+build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells.py
 	@mkdir -p build/gds
-	rm -rf build/layout $@
-	$(PYTHON) layout/pcells.py $< build/layout/cells
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl \
+	rm -rf build/layout/$* $@
+	$(PYTHON) layout/pcells.py $< build/layout/$*/cells $(foreach cell,$(PCELLS_$*),--cell $(cell))
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  $(CURDIR)/$< cells $(CURDIR)/$@ < /dev/null > magic.log 2>&1
-	@if grep -q '^Error\|^invalid command' build/layout/magic.log || [ ! -s $@ ]; then \
-	  tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
+	@if grep -q '^Error\|^invalid command' build/layout/$*/magic.log || [ ! -s $@ ]; then \
+	  tail -20 build/layout/$*/magic.log >&2; rm -f $@; exit 1; fi
 
 # Picture of the layout for the documentation
 layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS

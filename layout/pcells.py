@@ -1,4 +1,7 @@
-"""Writes the kit PCells that lna_core uses, one GDS per device size, from the schematic netlist."""
+"""Writes the kit PCells that a drawn cell uses, one GDS per device size, from the schematic netlist.
+
+A device with m > 1 is written once; the cell's Magic script places each of its m units.
+"""
 
 import argparse
 import os
@@ -24,11 +27,20 @@ def tag(value):
     return f"{value:g}".replace(".", "p")
 
 
+# The kit's MOS models and the SG13_dev PCell that draws each
+MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+ESD = ("diodevdd_2kv", "diodevss_2kv")
+
+
 def cell_name(model, params):
-    """The GDS cell of one device; lna_core.tcl builds the same names."""
+    """The GDS cell of one device; draw.tcl's cellof builds the same names."""
     if model == "npn13G2":
         return f"npn13G2_nx{int(params['nx'])}"
+    if model in ESD:
+        return model
     w, l = micron(params["w"]), micron(params["l"])
+    if model in MOS:
+        return f"{MOS[model]}_w{tag(w)}_l{tag(l)}_ng{int(params.get('ng', 1))}"
     prefix = "cmim" if model == "cap_cmim" else model
     return f"{prefix}_w{tag(w)}_l{tag(l)}"
 
@@ -49,7 +61,11 @@ def devices(netlist):
 def pcell_request(model, params):
     if model == "npn13G2":
         return "npn13G2", {"Nx": int(params["nx"])}
+    if model in ESD:
+        return "esd", {"model": model}
     w, l = micron(params["w"]), micron(params["l"])
+    if model in MOS:
+        return MOS[model], {"w": f"{w:g}u", "l": f"{l:g}u", "ng": int(params.get("ng", 1))}
     if model == "cap_cmim":
         return "cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}
     if model in ("rppd", "rsil"):
@@ -58,6 +74,16 @@ def pcell_request(model, params):
             request["b"] = int(params.get("b", 0))
         return model, request
     raise SystemExit(f"no PCell for model {model}")
+
+
+def extra_cell(text):
+    """NAME=PCELL:key=value,... for a kit cell that the script draws beside the netlist's devices."""
+    name, _, rest = text.partition("=")
+    pcell, _, pairs = rest.partition(":")
+    params = dict(pair.split("=", 1) for pair in pairs.split(",") if pair)
+    if not name or not pcell:
+        raise argparse.ArgumentTypeError(f"expected NAME=PCELL:key=value,..., got {text}")
+    return name, (pcell, params)
 
 
 def write_cell(db, name, pcell, params, folder):
@@ -81,6 +107,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
     parser.add_argument("folder")
+    parser.add_argument("--cell", action="append", type=extra_cell, default=[],
+                        help="one more kit cell, NAME=PCELL:key=value,... (a pad, a dummy)")
     args = parser.parse_args()
 
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -97,6 +125,7 @@ def main():
     for model, params in devices(args.netlist):
         wanted.setdefault(cell_name(model, params), pcell_request(model, params))
     wanted["ptap1_tile"] = ("ptap1", {"w": f"{TAP_SIZE:g}u", "l": f"{TAP_SIZE:g}u"})
+    wanted.update(args.cell)
 
     for name, (pcell, params) in sorted(wanted.items()):
         write_cell(db, name, pcell, params, folder)
