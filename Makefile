@@ -83,10 +83,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Drawn cells: each has a Magic script layout/CELL.tcl over the kit's PCells, sharing layout/draw.tcl
 DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-layout: $(DRAWN:%=build/gds/%.gds) ## every drawn cell's GDS from its Magic script and the schematic's device sizes
+layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice ## every drawn cell's GDS from its Magic script and the schematic's device sizes
 
 # Kit cells that a script draws beside the netlist's devices, as NAME=PCELL:key=value,...
-PCELLS_rf_esd ?=
+PCELLS_rf_esd ?= pad=bondpad:stack=nil
+PCELLS_lna_load ?= ntap1_tile=ntap1:w=1u,l=1u
+PCELLS_strongarm_latch ?= ntap1_tile=ntap1:w=1u,l=1u
+PCELLS_trim_dac ?= ntap1_tile=ntap1:w=1u,l=1u
 
 # Device sizes come from the schematic's netlist; Magic runs in a folder of the cell's own so no stale .mag is loaded
 build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells.py
@@ -97,6 +100,10 @@ build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells
 	  $(CURDIR)/$< cells $(CURDIR)/$@ < /dev/null > magic.log 2>&1
 	@if grep -q '^Error\|^invalid command' build/layout/$*/magic.log || [ ! -s $@ ]; then \
 	  tail -20 build/layout/$*/magic.log >&2; rm -f $@; exit 1; fi
+
+# Magic cannot extract the kit's ESD diodes, so rf_esd's extracted netlist is our own, made from its GDS
+build/esd/rf_esd.spice: build/gds/rf_esd.gds build/xschem/rf_esd.spice layout/rf_esd_netlist.py
+	$(PYTHON) layout/rf_esd_netlist.py $< build/xschem/rf_esd.spice $@ --magicrc $(MAGICRC)
 
 # Picture of the layout for the documentation
 layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS

@@ -1,6 +1,6 @@
 lna_core alone: core-to-replica current ratio and Q1's VCE
 .include $ROOT/spice/ind_q10.spice
-xcore vcc 0 in emit degen out ibias sense iref lna_core
+xcore vcc 0 in emit degen out ibias sense iref ref_tap lna_core
 
 vcc vcc 0 {vdd}
 ibias 0 ibias 0.5m

@@ -48,7 +48,7 @@ repeat 7
   alter vcode0 dc = level0
   op
   if $weight > 0
-    if v(xdut.sense) < v(xdut.ref)
+    if v(xdut.sense_latch) < v(xdut.ref_latch)
       set code = $trial
     end
   end

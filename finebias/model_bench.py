@@ -34,7 +34,8 @@ EXTRACTOR_SOURCES = (50 + 0j, 150 + 0j, 50 + 150j, 100 + 300j)
 # The lumped parts around the core, as the top level instantiates them
 ELEMENTS = {"lb": r"^xlb \S+ \S+ ind_q10 l=(.+?)\s*$", "le": r"^xle \S+ \S+ ind_q10 l=(.+?)\s*$",
             "lc": r"^xlc \S+ \S+ ind_q10 l=(.+?)\s*$",
-            "lroute_emit": r"^lroute_emit \S+ \S+ (.+?)\s*$", "lroute_degen": r"^lroute_degen \S+ \S+ (.+?)\s*$"}
+            "lroute_emit": r"^lroute_emit \S+ \S+ (.+?)\s*$", "lroute_degen": r"^lroute_degen \S+ \S+ (.+?)\s*$",
+            "rroute_ref": r"^rroute_ref \S+ \S+ (.+?)\s*$"}
 # Nodes of the block decks that take the top level's wire loads
 LOADED_NODES = {"base_in", "emit", "degen", "col", "feed", "rf_out", "ibias", "sense", "ref"}
 
@@ -137,10 +138,11 @@ def mismatch_header(header, seed):
 # Circuit of the blocks, named as in the top level
 
 def blocks(loads, passives, band=model.BAND_5G9, le_emitter=True, lc_collector=True):
-    lines = ["xcore vcc 0 base_in emit degen col ibias sense ref lna_core",
+    lines = ["xcore vcc 0 base_in emit degen col ibias sense ref ref_tap lna_core",
              "xload vcc vdd_logic band col feed rf_out 0 lna_load",
              f"vband band 0 {'{vdd_logic}' if band.band_high else 0}",
-             "xdac vcc vdd_logic 0 code0 code1 code2 code3 code4 code5 iref ref dac_out trim_dac",
+             "xdac vcc vdd_logic 0 code0 code1 code2 code3 code4 code5 iref ref_dac dac_out trim_dac",
+             "rroute_ref ref_dac ref {rroute_ref}",
              "vdac dac_out ibias 0",
              "vcc vcc 0 {vdd}",
              "vlogic vdd_logic 0 {vdd_logic}",

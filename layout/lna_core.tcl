@@ -414,11 +414,31 @@ rect via2 [expr {$x2 - 0.7}] $sense_level [expr {$x2 - 0.1}] [expr {$sense_level
 rect m3 0 $sense_level [expr {$x2 - 0.1}] [expr {$sense_level + 0.6}]
 pin sense m3 0 [expr {$sense_level - 0.2}] 2.0 [expr {$sense_level + 0.8}]
 set iref_x [dict get $unit_x [lindex $reference_units 0]]
-rect via1 [expr {$iref_x + 0.1}] $head_high [expr {$iref_x + $unit_w - 0.1}] [expr {$head_high + 3.0}]
-rect m2 [expr {$iref_x + 0.1}] $head_high [expr {$iref_x + $unit_w - 0.1}] $iref_high
-rect via2 [expr {$iref_x + 0.1}] $iref_low [expr {$iref_x + $unit_w - 0.1}] $iref_high
+set force_x [expr {$iref_x + 0.9}]
+rect via1 $force_x $head_high [expr {$iref_x + $unit_w - 0.1}] [expr {$head_high + 3.0}]
+rect m2 $force_x $head_high [expr {$iref_x + $unit_w - 0.1}] $iref_high
+rect via2 $force_x $iref_low [expr {$iref_x + $unit_w - 0.1}] $iref_high
 rect m3 0 $iref_low [expr {$iref_x + $unit_w - 0.1}] $iref_high
 pin iref m3 0 $iref_low 2.0 $iref_high
+
+# Kelvin tap: its own Metal2 from R_ref's top head, beside the force line, to R_tap left of the row
+set tap_x 31.0
+set tap_y [expr {$row_y + 4.0}]
+place XRTAP $tap_x $tap_y
+set tap_level [expr {$degen_top - 0.6}]
+rect via1 [expr {$iref_x + 0.1}] $head_high [expr {$iref_x + 0.65}] [expr {$head_high + 3.0}]
+rect m2 [expr {$iref_x + 0.1}] $head_high [expr {$iref_x + 0.65}] [expr {$tap_level + 0.6}]
+lassign [head_top XRTAP $tap_x $tap_y] x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 [expr {$y2 + 1.0}]
+rect via1 [expr {$x1 + 0.08}] [expr {$y2 + 0.1}] [expr {$x2 - 0.08}] [expr {$y2 + 0.9}]
+rect m2 [expr {$x1 + 0.08}] [expr {$y2 + 0.1}] [expr {$x2 - 0.08}] [expr {$tap_level + 0.6}]
+rect m2 [expr {$x1 + 0.08}] $tap_level [expr {$iref_x + 0.65}] [expr {$tap_level + 0.6}]
+lassign [head_bottom XRTAP $tap_x $tap_y] x1 y1 x2 y2
+rect m1 $x1 [expr {$y1 - 1.0}] $x2 $y2
+rect via1 [expr {$x1 + 0.08}] [expr {$y1 - 0.9}] [expr {$x2 - 0.08}] [expr {$y1 - 0.1}]
+rect via2 [expr {$x1 + 0.08}] [expr {$y1 - 0.9}] [expr {$x2 - 0.08}] [expr {$y1 - 0.1}]
+rect m3 0 [expr {$y1 - 0.9}] [expr {$x2 - 0.08}] [expr {$y1 - 0.1}]
+pin ref_tap m3 0 [expr {$y1 - 0.9}] 2.0 [expr {$y1 - 0.1}]
 
 # Cascode-base decap and Q2 at the right end of the middle row
 set casc_size [micron [param XCCASC w]]

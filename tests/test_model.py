@@ -730,7 +730,7 @@ def test_top_level_passives_are_read():
     assert passives.rf_in_load == pytest.approx(33e-15)
     assert loads["base_in"] == "15f"
     assert passives.lc == pytest.approx(2.2e-9)
-    assert passives.parameter_line == ".param lb=2e-09 le=1.5e-10 lc=2.2e-09 lroute_emit=4e-11 lroute_degen=3e-11"
+    assert passives.parameter_line == ".param lb=2e-09 le=1.5e-10 lc=2.2e-09 lroute_emit=4e-11 lroute_degen=3e-11 rroute_ref=5"
 
 
 def test_top_level_parameter_overrides_follow_the_expressions():

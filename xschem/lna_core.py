@@ -21,7 +21,7 @@ RRET_NOTE = "2.70 ohm: with its metal, 5 x the core return (Le loss and metal)"
 RDAMP_W, RDAMP_L = "30e-6", "0.5e-6"
 
 PORTS = [("vcc", "inout"), ("vss", "inout"), ("in", "in"), ("emit", "inout"), ("degen", "inout"),
-         ("out", "out"), ("ibias", "in"), ("sense", "out"), ("iref", "inout")]
+         ("out", "out"), ("ibias", "in"), ("sense", "out"), ("iref", "inout"), ("ref_tap", "out")]
 
 sheet = Schematic("lna_core", PORTS, "xschem/lna_core.py")
 
@@ -75,6 +75,7 @@ for index in range(5):
     rppd(f"RREF_{index}", chain[index], chain[index + 1], "2e-6", "2.816e-6",
          note="R_ref = 5 R_Erep units at 100 uA" if index == 0 else "")
 rppd("RHALF", chain[5], "vss", "23.5e-6", "0.5e-6", note="8.5 ohm centres the truncating SAR between the corners' nominal crossings")
+rppd("RTAP", "iref", "ref_tap", "2e-6", "0.5e-6", note="Kelvin tap at R_ref's top for the latch: no current, so the iref route's drop stays out of the trim")
 
 # Two diode drops under a divider split VCE between Q1 and Q2
 sheet.group("Cascode-base stack")

@@ -14,13 +14,14 @@ C {opin.sym} -200 200 0 0 {name=p6 lab=out}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=ibias}
 C {opin.sym} -200 280 0 0 {name=p8 lab=sense}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=iref}
+C {opin.sym} -200 360 0 0 {name=p10 lab=ref_tap}
 T {Q2, cascode} 0 0 0 0 0.6 0.6 {}
 T {Q1, input device} 0 299 0 0 0.6 0.6 {}
 T {Emitter degeneration} 0 598 0 0 0.6 0.6 {}
 T {Replica mirror} 0 897 0 0 0.6 0.6 {}
 T {Bias resistors} 0 1196 0 0 0.6 0.6 {}
-T {Cascode-base stack} 0 1495 0 0 0.6 0.6 {}
-T {Decoupling} 0 1794 0 0 0.6 0.6 {}
+T {Cascode-base stack} 0 1512 0 0 0.6 0.6 {}
+T {Decoupling} 0 1811 0 0 0.6 0.6 {}
 T {cascode: 0.6 mA per
 emitter, low C at out} 497 60 0 0 0.25 0.25 {}
 T {Cb 2.4 pF: DC block, part of the match} 100 376 0 0 0.25 0.25 {}
@@ -37,21 +38,24 @@ T {2.70 ohm: with its metal, 5 x the
 core return (Le loss and metal)} 2776 957 0 0 0.25 0.25 {}
 T {R_Erep unit 400 ohm: 0.2 V at 0.5 mA} 3140.5 974 0 0 0.25 0.25 {}
 T {R_iso 5 kohm: low-band shunt
-conductance, 0.25 dB NF} 100 1256 0 0 0.25 0.25 {}
-T {R_ref = 5 R_Erep units at 100 uA} 432 1273 0 0 0.25 0.25 {}
+conductance, 0.25 dB NF} 100 1273 0 0 0.25 0.25 {}
+T {R_ref = 5 R_Erep units at 100 uA} 432 1290 0 0 0.25 0.25 {}
 T {8.5 ohm centres the truncating SAR
-between the corners' nominal crossings} 1910 1256 0 0 0.25 0.25 {}
-T {7.7 kohm: 60 uA stack, 0.1 mA budget} 100 1572 0 0 0.25 0.25 {}
+between the corners' nominal crossings} 1910 1273 0 0 0.25 0.25 {}
+T {Kelvin tap at R_ref's top for the
+latch: no current, so the iref
+route's drop stays out of the trim} 2307 1256 0 0 0.25 0.25 {}
+T {7.7 kohm: 60 uA stack, 0.1 mA budget} 100 1589 0 0 0.25 0.25 {}
 T {8.3 kohm: 0.52 of vcc above two
-VBE, so Q1 avalanches little} 484 1555 0 0 0.25 0.25 {}
-T {diode drop tracking VBE2} 835.5 1572 0 0 0.25 0.25 {}
-T {second drop, Nx=1 like QD1} 1141.5 1572 0 0 0.25 0.25 {}
-T {bias line decap 7.5 pF} 100 1871 0 0 0.25 0.25 {}
+VBE, so Q1 avalanches little} 484 1572 0 0 0.25 0.25 {}
+T {diode drop tracking VBE2} 835.5 1589 0 0 0.25 0.25 {}
+T {second drop, Nx=1 like QD1} 1141.5 1589 0 0 0.25 0.25 {}
+T {bias line decap 7.5 pF} 100 1888 0 0 0.25 0.25 {}
 T {cascode base decap 10.8
-pF: K above 1 to 20 GHz} 393 1854 0 0 0.25 0.25 {}
+pF: K above 1 to 20 GHz} 393 1871 0 0 0.25 0.25 {}
 T {damps the decap against the
-supply and ground bond wires} 692.5 1854 0 0 0.25 0.25 {}
-T {supply decap 25 pF} 1024.5 1871 0 0 0.25 0.25 {}
+supply and ground bond wires} 692.5 1871 0 0 0.25 0.25 {}
+T {supply decap 25 pF} 1024.5 1888 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 517 159 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 537 129 0 0 {name=l1 lab=out}
 C {lab_pin.sym} 497 159 0 0 {name=l2 lab=cbase}
@@ -167,52 +171,55 @@ C {lab_pin.sym} 2796 1086 0 0 {name=l86 lab=sense}
 C {sg13g2_pr/rppd.sym} 3160.5 1056 0 0 {name=REREP model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 3160.5 1026 0 0 {name=l87 lab=sense}
 C {lab_pin.sym} 3160.5 1086 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/rppd.sym} 120 1355 0 0 {name=RISO model=rppd w=1e-6 l=19.1e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 120 1325 0 0 {name=l89 lab=ibias}
-C {lab_pin.sym} 120 1385 0 0 {name=l90 lab=base}
-C {sg13g2_pr/rppd.sym} 452 1355 0 0 {name=RREF_0 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 452 1325 0 0 {name=l91 lab=iref}
-C {lab_pin.sym} 452 1385 0 0 {name=l92 lab=refchain1}
-C {sg13g2_pr/rppd.sym} 810 1355 0 0 {name=RREF_1 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 810 1325 0 0 {name=l93 lab=refchain1}
-C {lab_pin.sym} 810 1385 0 0 {name=l94 lab=refchain2}
-C {sg13g2_pr/rppd.sym} 1090 1355 0 0 {name=RREF_2 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 1090 1325 0 0 {name=l95 lab=refchain2}
-C {lab_pin.sym} 1090 1385 0 0 {name=l96 lab=refchain3}
-C {sg13g2_pr/rppd.sym} 1370 1355 0 0 {name=RREF_3 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 1370 1325 0 0 {name=l97 lab=refchain3}
-C {lab_pin.sym} 1370 1385 0 0 {name=l98 lab=refchain4}
-C {sg13g2_pr/rppd.sym} 1650 1355 0 0 {name=RREF_4 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 1650 1325 0 0 {name=l99 lab=refchain4}
-C {lab_pin.sym} 1650 1385 0 0 {name=l100 lab=refchain5}
-C {sg13g2_pr/rppd.sym} 1930 1355 0 0 {name=RHALF model=rppd w=23.5e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 1930 1325 0 0 {name=l101 lab=refchain5}
-C {lab_pin.sym} 1930 1385 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 120 1654 0 0 {name=RTOP model=rppd w=1e-6 l=29.3e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 120 1624 0 0 {name=l103 lab=vcc}
-C {lab_pin.sym} 120 1684 0 0 {name=l104 lab=cbase}
-C {sg13g2_pr/rppd.sym} 504 1654 0 0 {name=RBOT model=rppd w=1e-6 l=31.8e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 504 1624 0 0 {name=l105 lab=cbase}
-C {lab_pin.sym} 504 1684 0 0 {name=l106 lab=stack1}
-C {sg13g2_pr/npn13G2.sym} 855.5 1654 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 875.5 1624 0 0 {name=l107 lab=stack1}
-C {lab_pin.sym} 835.5 1654 0 0 {name=l108 lab=stack1}
-C {lab_pin.sym} 875.5 1684 0 0 {name=l109 lab=stack2}
-C {lab_pin.sym} 875.5 1654 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1161.5 1654 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1181.5 1624 0 0 {name=l111 lab=stack2}
-C {lab_pin.sym} 1141.5 1654 0 0 {name=l112 lab=stack2}
-C {lab_pin.sym} 1181.5 1684 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1181.5 1654 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 120 1953 0 0 {name=CBIAS model=cap_cmim w=50e-6 l=50e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 120 1923 0 0 {name=l115 lab=ibias}
-C {lab_pin.sym} 120 1983 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 413 1953 0 0 {name=CCASC model=cap_cmim w=60e-6 l=60e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 413 1923 0 0 {name=l117 lab=cbase}
-C {lab_pin.sym} 413 1983 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 712.5 1953 0 0 {name=RDAMP model=rppd w=30e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} 712.5 1923 0 0 {name=l119 lab=vcc}
-C {lab_pin.sym} 712.5 1983 0 0 {name=l120 lab=vcc_decap}
-C {sg13g2_pr/cap_cmim.sym} 1044.5 1953 0 0 {name=CVCC model=cap_cmim w=65e-6 l=65e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1044.5 1923 0 0 {name=l121 lab=vcc_decap}
-C {lab_pin.sym} 1044.5 1983 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/rppd.sym} 120 1372 0 0 {name=RISO model=rppd w=1e-6 l=19.1e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 120 1342 0 0 {name=l89 lab=ibias}
+C {lab_pin.sym} 120 1402 0 0 {name=l90 lab=base}
+C {sg13g2_pr/rppd.sym} 452 1372 0 0 {name=RREF_0 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 452 1342 0 0 {name=l91 lab=iref}
+C {lab_pin.sym} 452 1402 0 0 {name=l92 lab=refchain1}
+C {sg13g2_pr/rppd.sym} 810 1372 0 0 {name=RREF_1 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 810 1342 0 0 {name=l93 lab=refchain1}
+C {lab_pin.sym} 810 1402 0 0 {name=l94 lab=refchain2}
+C {sg13g2_pr/rppd.sym} 1090 1372 0 0 {name=RREF_2 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1090 1342 0 0 {name=l95 lab=refchain2}
+C {lab_pin.sym} 1090 1402 0 0 {name=l96 lab=refchain3}
+C {sg13g2_pr/rppd.sym} 1370 1372 0 0 {name=RREF_3 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1370 1342 0 0 {name=l97 lab=refchain3}
+C {lab_pin.sym} 1370 1402 0 0 {name=l98 lab=refchain4}
+C {sg13g2_pr/rppd.sym} 1650 1372 0 0 {name=RREF_4 model=rppd w=2e-6 l=2.816e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1650 1342 0 0 {name=l99 lab=refchain4}
+C {lab_pin.sym} 1650 1402 0 0 {name=l100 lab=refchain5}
+C {sg13g2_pr/rppd.sym} 1930 1372 0 0 {name=RHALF model=rppd w=23.5e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1930 1342 0 0 {name=l101 lab=refchain5}
+C {lab_pin.sym} 1930 1402 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/rppd.sym} 2327 1372 0 0 {name=RTAP model=rppd w=2e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 2327 1342 0 0 {name=l103 lab=iref}
+C {lab_pin.sym} 2327 1402 0 0 {name=l104 lab=ref_tap}
+C {sg13g2_pr/rppd.sym} 120 1671 0 0 {name=RTOP model=rppd w=1e-6 l=29.3e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 120 1641 0 0 {name=l105 lab=vcc}
+C {lab_pin.sym} 120 1701 0 0 {name=l106 lab=cbase}
+C {sg13g2_pr/rppd.sym} 504 1671 0 0 {name=RBOT model=rppd w=1e-6 l=31.8e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 504 1641 0 0 {name=l107 lab=cbase}
+C {lab_pin.sym} 504 1701 0 0 {name=l108 lab=stack1}
+C {sg13g2_pr/npn13G2.sym} 855.5 1671 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 875.5 1641 0 0 {name=l109 lab=stack1}
+C {lab_pin.sym} 835.5 1671 0 0 {name=l110 lab=stack1}
+C {lab_pin.sym} 875.5 1701 0 0 {name=l111 lab=stack2}
+C {lab_pin.sym} 875.5 1671 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1161.5 1671 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1181.5 1641 0 0 {name=l113 lab=stack2}
+C {lab_pin.sym} 1141.5 1671 0 0 {name=l114 lab=stack2}
+C {lab_pin.sym} 1181.5 1701 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1181.5 1671 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 120 1970 0 0 {name=CBIAS model=cap_cmim w=50e-6 l=50e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 120 1940 0 0 {name=l117 lab=ibias}
+C {lab_pin.sym} 120 2000 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 413 1970 0 0 {name=CCASC model=cap_cmim w=60e-6 l=60e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 413 1940 0 0 {name=l119 lab=cbase}
+C {lab_pin.sym} 413 2000 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/rppd.sym} 712.5 1970 0 0 {name=RDAMP model=rppd w=30e-6 l=0.5e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 712.5 1940 0 0 {name=l121 lab=vcc}
+C {lab_pin.sym} 712.5 2000 0 0 {name=l122 lab=vcc_decap}
+C {sg13g2_pr/cap_cmim.sym} 1044.5 1970 0 0 {name=CVCC model=cap_cmim w=65e-6 l=65e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1044.5 1940 0 0 {name=l123 lab=vcc_decap}
+C {lab_pin.sym} 1044.5 2000 0 0 {name=l124 lab=vss}

@@ -7,7 +7,9 @@ BAND_CAP = 10.2
 SWITCH_W = 280.0
 SWITCH_L = 0.45
 SWITCH_FINGERS = 56
-BIAS_RESISTOR_L = 390.0
+# 390 um of rppd folded in twelve stripes of the PCell's l. The model adds 0.727 um for each bend.
+BIAS_RESISTOR_L = 31.835
+BIAS_RESISTOR_BENDS = 11
 
 # level shifter, as in trim_dac
 LOGIC_L = 0.45
@@ -58,8 +60,8 @@ def mos(symbol, name, d, g, s, b, w, l, fingers=1, note=""):
 
 
 sheet.group("Supply feed")
-sheet.device("sg13g2_pr/rppd.sym", "RFEED", {"P": "vcc", "M": "feed"}, note="150 ohm: drops 0.38 V so Q2 does not take the supply excess",
-             model="rppd", w="20e-6", l="11.3e-6", b=0, m=1, body="vss", spiceprefix="X")
+sheet.device("sg13g2_pr/rppd.sym", "RFEED", {"P": "vcc", "M": "feed"}, note="190 ohm: drops 0.48 V so Q2 peaks under 1.40 V at fast_cold with the drawn pads",
+             model="rppd", w="20e-6", l="14.6e-6", b=0, m=1, body="vss", spiceprefix="X")
 sheet.device("sg13g2_pr/cap_cmim.sym", "CFEED", {"c0": "feed", "c1": "vss"}, note="10 pF: Lc's cold end at RF ground",
              model="cap_cmim", w="58e-6", l="58e-6", m=2, spiceprefix="X")
 
@@ -78,10 +80,10 @@ mos("sg13_hv_nmos", "MBAND", "band_drain", "band_gate", "vss", "vss", SWITCH_W, 
     "8.5 ohm on keeps CBAND's Q above 20 at 5.2 GHz, 98 fF off still leaves 5.9 GHz gain as it was")
 sheet.device("sg13g2_pr/rppd.sym", "RBIAS", {"P": "band_bar", "M": "band_drain"},
              note="200 kohm, too large to load the off branch",
-             model="rppd", w="0.5e-6", l=um(BIAS_RESISTOR_L), b=0, m=1, body="vss", spiceprefix="X")
+             model="rppd", w="0.5e-6", l=f"{BIAS_RESISTOR_L}e-6", b=BIAS_RESISTOR_BENDS, m=1, body="vss", spiceprefix="X")
 sheet.device("sg13g2_pr/rppd.sym", "RBIASLOW", {"P": "band_drain", "M": "vss"},
              note="halves the off drain's bias, so its swing stays inside the kit's 1.6 V drain-body limit",
-             model="rppd", w="0.5e-6", l=um(BIAS_RESISTOR_L), b=0, m=1, body="vss", spiceprefix="X")
+             model="rppd", w="0.5e-6", l=f"{BIAS_RESISTOR_L}e-6", b=BIAS_RESISTOR_BENDS, m=1, body="vss", spiceprefix="X")
 
 # The pull-downs see only 1.08 V of gate drive at the slow corners, so the cross-coupled
 # load they must overcome is narrow and long.
@@ -104,6 +106,7 @@ sheet.device("sg13g2_pr/cap_cmim.sym", "CM", {"c0": "in", "c1": "out"}, note="se
              model="cap_cmim", w="14e-6", l="14e-6", m=1, spiceprefix="X")
 sheet.device("sg13g2_pr/rppd.sym", "RSHUNT", {"P": "out", "M": "vss"}, note="1.5 kohm: output loss below the band, mu above 1",
              model="rppd", w="2e-6", l="11.5e-6", b=0, m=1, body="vss", spiceprefix="X")
-sheet.device("capa.sym", "CW_out", {"p": "out", "m": "vss"}, note="CM bottom plate estimate 1.4f", value="1.4f", m=1)
+# out's wire load (CM's bottom plate) now comes from the extracted layout, since an ideal
+# capacitor in the schematic would fail LVS
 
 sheet.write(".")

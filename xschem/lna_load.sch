@@ -17,9 +17,9 @@ T {Collector tank} 0 299 0 0 0.6 0.6 {}
 T {Band switch} 0 598 0 0 0.6 0.6 {}
 T {Level shifter} 0 914 0 0 0.6 0.6 {}
 T {Output match} 0 1213 0 0 0.6 0.6 {}
-T {150 ohm: drops 0.38 V so Q2
-does not take the supply excess} 100 60 0 0 0.25 0.25 {}
-T {10 pF: Lc's cold end at RF ground} 451.5 77 0 0 0.25 0.25 {}
+T {190 ohm: drops 0.48 V so Q2 peaks under
+1.40 V at fast_cold with the drawn pads} 100 60 0 0 0.25 0.25 {}
+T {10 pF: Lc's cold end at RF ground} 503.5 77 0 0 0.25 0.25 {}
 T {rsil de-Q: S21 near 15.5
 dB extracted, K above 1} 100 359 0 0 0.25 0.25 {}
 T {158 fF, centres the low band at
@@ -42,13 +42,12 @@ T {narrow and long so the pull-down wins} 1870.5 991 0 0 0.25 0.25 {}
 T {series match to 50 ohm} 100 1290 0 0 0.25 0.25 {}
 T {1.5 kohm: output loss
 below the band, mu above 1} 393 1273 0 0 0.25 0.25 {}
-T {CM bottom plate estimate 1.4f} 712 1290 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 120 159 0 0 {name=RFEED model=rppd w=20e-6 l=11.3e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 159 0 0 {name=RFEED model=rppd w=20e-6 l=14.6e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 120 129 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 120 189 0 0 {name=l2 lab=feed}
-C {sg13g2_pr/cap_cmim.sym} 471.5 159 0 0 {name=CFEED model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 471.5 129 0 0 {name=l3 lab=feed}
-C {lab_pin.sym} 471.5 189 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 523.5 159 0 0 {name=CFEED model=cap_cmim w=58e-6 l=58e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 523.5 129 0 0 {name=l3 lab=feed}
+C {lab_pin.sym} 523.5 189 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rsil.sym} 120 458 0 0 {name=RDEQ model=rsil w=2e-6 l=115e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 120 428 0 0 {name=l5 lab=feed}
 C {lab_pin.sym} 120 488 0 0 {name=l6 lab=in}
@@ -60,10 +59,10 @@ C {lab_pin.sym} 491.5 744 0 0 {name=l9 lab=band_drain}
 C {lab_pin.sym} 451.5 774 0 0 {name=l10 lab=band_gate}
 C {lab_pin.sym} 491.5 804 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 491.5 774 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 829.5 774 0 0 {name=RBIAS model=rppd w=0.5e-6 l=390u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 829.5 774 0 0 {name=RBIAS model=rppd w=0.5e-6 l=31.835e-6 b=11 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 829.5 744 0 0 {name=l13 lab=band_bar}
 C {lab_pin.sym} 829.5 804 0 0 {name=l14 lab=band_drain}
-C {sg13g2_pr/rppd.sym} 1122.5 774 0 0 {name=RBIASLOW model=rppd w=0.5e-6 l=390u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1122.5 774 0 0 {name=RBIASLOW model=rppd w=0.5e-6 l=31.835e-6 b=11 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 1122.5 744 0 0 {name=l15 lab=band_drain}
 C {lab_pin.sym} 1122.5 804 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 1073 0 0 {name=MINVP model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X ad=1.36p pd=8.68u as=1.36p ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -102,6 +101,3 @@ C {lab_pin.sym} 120 1402 0 0 {name=l42 lab=out}
 C {sg13g2_pr/rppd.sym} 413 1372 0 0 {name=RSHUNT model=rppd w=2e-6 l=11.5e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 413 1342 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 413 1402 0 0 {name=l44 lab=vss}
-C {capa.sym} 732 1372 0 0 {name=CW_out value=1.4f m=1}
-C {lab_pin.sym} 732 1342 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 732 1402 0 0 {name=l46 lab=vss}

@@ -1,11 +1,9 @@
-"""Types out rf_esd.sch: the kit's 2 kV diodes at one RF pad, with the pad's own capacitance."""
+"""Types out rf_esd.sch: the kit's 2 kV diodes at one RF pad."""
 
 from schgen import Schematic
 
-# An 80 um pad of TopMetal2 over TopMetal1, with nothing lower under it. TopMetal1 sets the
-# capacitance to substrate: 6400 um2 at 5.649 aF/um2 and 320 um of edge at 37.38 aF/um.
-PAD_C = "48f"
-
+# The pad's own capacitance is not drawn here: the cell is drawn, and its extracted netlist
+# (layout/rf_esd_netlist.py) carries the pad and route metal.
 sheet = Schematic("rf_esd", [("vcc", "inout"), ("vss", "inout"), ("pad", "inout")], "xschem/rf_esd.py")
 
 sheet.group("Pad clamps")
@@ -14,9 +12,5 @@ sheet.device("sg13g2_pr/diodevdd_2kv.sym", "DVDD", {"vdd": "vcc", "pad": "pad", 
              spiceprefix="X")
 sheet.device("sg13g2_pr/diodevss_2kv.sym", "DVSS", {"vdd": "vcc", "pad": "pad", "vss": "vss"},
              note="negative zap straight from vss", model="diodevss_2kv", m=1, spiceprefix="X")
-
-sheet.group("Pad metal")
-sheet.device("capa.sym", "CPAD", {"p": "pad", "m": "vss"}, note="pad metal to substrate, estimated",
-             value=PAD_C, m=1)
 
 sheet.write(".")
