@@ -18,7 +18,7 @@ TYPICAL_BENCHES := nx_sweep sp sp_5g2 noise noise_5g2 op startup band_switch mod
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners inductor-q two-tone power-order input-limit route-inductance ground-sweep datasheet-tables pending clean
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners inductor-q two-tone power-order startup-package input-limit-package input-limit route-inductance ground-sweep datasheet-tables pending clean
 
 help: ## list the targets
 	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-14s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
@@ -83,7 +83,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Drawn cells: each has a Magic script layout/CELL.tcl over the kit's PCells, sharing layout/draw.tcl
 DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice ## every drawn cell's GDS from its Magic script and the schematic's device sizes
+layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice build/merged/trim_dac.spice ## every drawn cell's GDS from its Magic script and the schematic's device sizes
 
 # Kit cells that a script draws beside the netlist's devices, as NAME=PCELL:key=value,...
 PCELLS_rf_esd ?= pad=bondpad:stack=nil
@@ -104,6 +104,11 @@ build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells
 # Magic cannot extract the kit's ESD diodes, so rf_esd's extracted netlist is our own, made from its GDS
 build/esd/rf_esd.spice: build/gds/rf_esd.gds build/xschem/rf_esd.spice layout/rf_esd_netlist.py
 	$(PYTHON) layout/rf_esd_netlist.py $< build/xschem/rf_esd.spice $@ --magicrc $(MAGICRC)
+
+# The whole IP simulates the drawn DAC with its parallel units merged into m= devices, parasitics kept
+build/merged/trim_dac.spice: build/gds/trim_dac.gds build/xschem/trim_dac.spice layout/merge_units.py
+	$(SIGNOFF) extract signoff/trim_dac.toml trim_dac
+	$(PYTHON) layout/merge_units.py build/extracted/trim_dac.spice $@
 
 # Picture of the layout for the documentation
 layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS
@@ -173,6 +178,13 @@ two-tone: all layout ## two-tone IIP3 of the whole LNA beside the model's, 5.9 G
 	exit $$status
 
 # Power-up with one rail late by 1 us, each way, with enable 0.52 us after the later rail
+startup-package: all layout ## power-up and trim in the package at fast_cold and slow_hot, with the bounce, into doc/records
+	@status=0; \
+	$(SIGNOFF) sim $(RECORDS) startup_package --corner fast_cold,slow_hot --samples 0 -j 2 \
+	  --out build/records/startup_package || status=1; \
+	$(PYTHON) -m finebias.records startup_package build/records/startup_package doc/records/startup_package.csv || status=1; \
+	exit $$status
+
 power-order: all layout ## start-up with vdd_logic up 1 us before vcc and the other way round, into doc/records
 	@status=0; \
 	$(SIGNOFF) sim $(RECORDS) power_order --corner tt,slow_cold,fast_cold --at vcc_up=2.1u -j 3 \
@@ -188,6 +200,14 @@ power-order: all layout ## start-up with vdd_logic up 1 us before vcc and the ot
 INPUT_LIMIT := build/records/input_limit
 # more signoff sim options, for example --schematic
 INPUT_LIMIT_OPTIONS ?=
+
+input-limit-package: all layout ## the input limit in the package at fast_cold and 2.7 V, into doc/records
+	rm -rf $(INPUT_LIMIT)/package
+	@status=0; \
+	$(SIGNOFF) sim $(RECORDS) input_limit_package --corner fast_cold --at vdd=2.7 --at ramp_ns=0 \
+	  $(INPUT_LIMIT_OPTIONS) --out $(INPUT_LIMIT)/package || status=1; \
+	$(PYTHON) -m finebias.input_limit package doc/records/input_limit_package.csv $(INPUT_LIMIT)/package || status=1; \
+	exit $$status
 
 input-limit: all layout ## largest 5.9 GHz tone with every HBT at 1.5 V or less, by corner and supply, into doc/records
 	rm -rf $(INPUT_LIMIT)

@@ -3,6 +3,8 @@ finebias_lna power-up, bias trim with the SAR in d_cosim, then 5.9 GHz tones at 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/startup_circuit.inc
 
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
+
 * Tones from 50 ohm into 50 ohm: -40 dBm for gain, then -20 dBm for the VCE peak.
 * The second source adds 56.9 mV from 2.97 us, an exact number of cycles later, so the phases line up.
 vtone tone step 0 sin(0 6.3246m 5.9g 2.95u)

@@ -1,7 +1,5 @@
-* Start-up circuit shared by the start-up benches: supplies, reference, clock, reset, enable and the SAR
+* Board side of the start-up benches: supplies, reference, clock, reset, enable and the SAR
 .param logic_threshold={vdd_logic/2}
-
-xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
 
 * Supplies and reference ramp up together from a defined start
 vcc vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})

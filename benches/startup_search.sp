@@ -3,6 +3,8 @@ finebias_lna power-up and bias trim with the SAR in d_cosim, ending after the se
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/startup_circuit.inc
 
+xdut vcc vdd_logic 0 rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band finebias_lna
+
 * The mismatch samples read only the trim, so no tone is applied and the run stops after the
 * trimmed current has been averaged
 rsource rf_in 0 50

@@ -9,7 +9,7 @@ vtone1 tone1 0 dc 0 sin(0 1m 5.9g)
 vtone2 tone2 tone1 dc 0 sin(0 1m 5.95g)
 rsource tone2 rf_in 50
 rload rf_out 0 50
-.save v(rf_out) v(vdd_logic) v(xdut.sense) v(xdut.ref)
+.save v(rf_out) v(vdd_logic) v(xdut.sense_latch) v(xdut.ref_latch)
 .option reltol=1e-5
 
 .control

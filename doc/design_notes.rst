@@ -507,3 +507,70 @@ core), and the loop and the RF benches' search agree on the code at every
 corner. lna_core.toml ends in SIGNOFF PASS with the wider R_half. R_half is
 not to be refitted to a later draw; a draw that moves the mean past its row
 is to be recorded with the standard error of the mean.
+
+Drawn pad heavier than its estimate
+-----------------------------------
+
+Cause: rf_esd drawn with the kit's 80 um bondpad on TopMetal2 alone (the
+smallest stack the pad rules allow) and the two 2 kV clamps carries about
+70 fF of metal on the pad net by Magic's coefficients (layout/rf_esd_netlist.py
+on the drawn GDS): 25 fF of pad, 31 fF in the clamps' own interleaved
+Metal1 and Metal2 and 13 fF of route, against the 48 fF that the schematic
+had estimated. With the clamps' junctions the pad reads 118 to 124 fF at
+5.9 GHz (esd_pad bench). On both pads this took Q2's peak through start-up
+and the -20 dBm tone to 1.451 V at fast_cold (the rows' limit is 1.5 V, and
+the plan asks 1.40 V or less) and S11 in the 5.2 GHz band to -9.71 dB at
+fast_hot. Fix: R_feed from 150 to 190 ohm (rppd 20 by 14.6 um), which drops
+0.1 V more ahead of Lc at every corner, so Q2 peaks at 1.364 V at fast_cold
+(1.390 V with 178 ohm was also tried, with less margin). VCE2 at slow_cold
+and 2.4 V falls from 0.85 to about 0.75 V, while Q1's share, set by the
+cascode-base divider, stays at 0.90 V. Lb from 2.5 to 2.6 nH recentres the
+input match on the heavier pad: the worst S11 is then -10.57 dB in the
+5.9 GHz band (slow_hot) and -10.65 dB in the 5.2 GHz band (fast_hot). Lb at
+2.65 nH gave -10.15 dB at slow_hot and was not taken.
+
+Tank window of 1% on the drawn load
+-----------------------------------
+
+Cause: lna_load's own row first held the tank's resonance within 1% of the
+schematic's at each corner. The drawn cell reads 1.3 to 1.7% low in the
+5.9 GHz band after three layouts (drain bar over the switch fingers,
+-2.1%; drains out at the top with the gates on a poly bar, -1.8%; the band
+and match capacitors 0.7 um apart with narrow TopMetal1 bars, -1.53% at
+tt). The collector net extracts at 7.9 fF, of which about 5.3 fF is the two
+MIM top plates' own fringe and only 2.6 fF the drawn wiring, and the switch
+simulated finger by finger, as signoff simulates a drawn RF transistor,
+moves the tank by 0.6% on its own. With no wiring at all the cell would
+still read 1.0% low at tt and miss at slow_hot and fast_hot. Fix: the rows'
+window is the plan's budget of 20 fF at the collector (2.5%), and the
+whole IP's S21 and S11 rows run on the extracted load.
+
+Open top head after a longer R_feed
+-----------------------------------
+
+Cause: with R_feed lengthened to 14.6 um, its upper head came within 0.7 um
+of the top of its via stack, so Magic drew no TopVia2 and LVS found the
+feed port one rppd end short. Fix: R_feed stands 3 um lower, over the vcc
+bar, so its stack to the decap strap keeps its full height.
+
+Start-up time with the DAC drawn unit by unit
+---------------------------------------------
+
+Cause: the extracted start-up at tt, one run at a time on an idle machine
+(``signoff sim ... startup --corner tt --samples 0 -j 1``), took 10 min 48 s
+for its two runs (tt at 2.5 and 2.7 V) with every cell drawn, against about
+1.5 min a run on the schematics. Magic's netlist of trim_dac holds 483
+devices where the schematic holds 106 with m=, and the 40 ns of tones at
+5.9 GHz take most of the time points. At 5.4 min a run, the 27 full
+start-up runs of the sign-off (five corners, two at 2.7 V and the 20 locked
+samples at tt) would have taken about 146 CPU minutes. Fix: the whole IP
+simulates the drawn DAC with its parallel units merged into one device of
+m units (layout/merge_units.py on signoff's extraction), with every
+parasitic capacitor kept. The kit scales mismatch with 1/sqrt(m W L), so the
+merged netlist draws the same statistics. The same two runs then took
+3 min 27 s and printed the same figures to four digits (core error -0.4504%
+both ways, Q2's peak 1.1881 V). The fast_hot samples, which read only the
+trim, run on startup_search, which ends after the search without the tones
+(36 s against 83 s a run on the schematics under the same load). The
+locked rows at tt name the start-up bench itself, so their 20 samples keep
+the tones.

@@ -95,11 +95,11 @@ def judge(text, values, vdd, ramp_ns):
     return "ok"
 
 
-def runs(out):
+def runs(out, bench=BENCH):
     """Every run of the bench in one signoff sim folder, read into table rows."""
-    root = Path(out) / "spec" / BENCH
+    root = Path(out) / "spec" / bench
     if not root.is_dir():
-        raise RecordError(f"no runs of {BENCH} in {out}")
+        raise RecordError(f"no runs of {bench} in {out}")
     folders = sorted(path for path in root.iterdir() if path.is_dir())
     if not folders:
         raise RecordError(f"{root} holds no runs")
@@ -164,6 +164,9 @@ def main(argv=None):
     write.add_argument("table", help="CSV to write")
     write.add_argument("--stepped", nargs="+", required=True, help="--out folders of the stepped runs")
     write.add_argument("--ramped", required=True, help="--out folder of the ramped run")
+    package = commands.add_parser("package", help="write the CSV of the stepped runs in the package")
+    package.add_argument("table", help="CSV to write")
+    package.add_argument("folder", help="--out folder of the input_limit_package run")
     args = parser.parse_args(argv)
 
     if args.command == "worst":
@@ -172,7 +175,11 @@ def main(argv=None):
         print(f"{row['corner']} {row['vdd']:g}")
         return 0
 
-    rows = table(args.table, args.stepped, args.ramped)
+    if args.command == "package":
+        rows = ordered(runs(args.folder, "input_limit_package"))
+        write_table(args.table, COLUMNS, rows)
+    else:
+        rows = table(args.table, args.stepped, args.ramped)
     failed = [row for row in rows if row["status"] != "ok"]
     for row in failed:
         print(f"input_limit: {row['corner']} {row['vdd']} V {row['tone']}: {row['status']}", file=sys.stderr)

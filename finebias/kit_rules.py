@@ -192,39 +192,17 @@ def measure(path, cell_name=None):
     return figures, places
 
 
-def netlist_cell(path, subcircuits):
-    """The top cell of the GDS that the netlist being signed off holds, so the figures are that circuit's."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise KitRuleError(f"cannot read {path}: {error}") from None
-    names = [cell.name for cell in layout.top_cells() if cell.name.lower() in subcircuits]
-    if len(names) != 1:
-        raise KitRuleError(f"{len(names)} top cells of {path} are in the netlist, not one")
-    return names[0]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+", help="one or more drawn cells; the figures are over all of them")
     parser.add_argument("--cell", help="cell to measure where a file has several top cells")
     parser.add_argument("--report", action="store_true", help="list where each violation is")
-    parser.add_argument("--netlist", help="netlist being signed off; each GDS is measured at the top cell that it holds")
     args = parser.parse_args(argv)
-
-    subcircuits = None
-    if args.netlist:
-        text = Path(args.netlist).read_text()
-        subcircuits = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
 
     totals = {}
     for path in args.gds:
-        cell = args.cell
         try:
-            if subcircuits is not None:
-                cell = netlist_cell(path, subcircuits)
-            figures, places = measure(path, cell)
+            figures, places = measure(path, args.cell)
         except KitRuleError as error:
             print(f"kit_rules: {path}: {error}", file=sys.stderr)
             return 1

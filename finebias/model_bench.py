@@ -820,7 +820,9 @@ echo "nf_5g2_db = $&nf_5g2_db"
 
 def package_parts(path=PACKAGE, top=TOP_LEVEL):
     """The RF bond wires, the ground downbonds with their couplings, and lb_bond, read from the package."""
-    text = Path(path).read_text().split("\n.control", 1)[0]
+    text = re.sub(r"^\.include \$ROOT/(\S+)$", lambda match: (ROOT / match.group(1)).read_text(),
+                  Path(path).read_text(), flags=re.M)
+    text = re.sub(r"^\.control$.*?^\.endc$", "", text, flags=re.M | re.S)
     text = re.sub(r"\n\+", " ", text)
     numbers = {}
     for line in re.findall(r"^\.param (.+)$", text, re.M):

@@ -182,6 +182,23 @@ def power_order(folder, table):
     return rows
 
 
+STARTUP_PACKAGE_FIGURES = ["final_code", "core_error_pct", "settle_us", "supply_bounce_mv", "logic_bounce_mv",
+                           "ground_bounce_mv"]
+STARTUP_PACKAGE_COLUMNS = ["corner", "core"] + STARTUP_PACKAGE_FIGURES
+
+
+def startup_package(folder, table):
+    """Power-up and trim in the package: the code, the trimmed error and the bounce during the search."""
+    rows = []
+    core = core_netlist(folder)
+    for name, values, note in runs(folder, "startup_package"):
+        row = dict(values, corner=name, core=core)
+        row["status"] = status(values, STARTUP_PACKAGE_FIGURES, note)
+        rows.append(row)
+    write_table(table, STARTUP_PACKAGE_COLUMNS, rows)
+    return rows
+
+
 ROUTE_PERCENTS = [50, 100, 150]
 ROUTE_FIGURES = ["route_nh", "s21_min_db", "s11_max_db", "k_min", "mu_min", "nf_db"]
 ROUTE_COLUMNS = ["corner", "core", "route_percent"] + ROUTE_FIGURES
@@ -220,7 +237,8 @@ def last_line(run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["sweep", "corners", "two_tone", "route", "power_order"])
+    parser.add_argument("record", choices=["sweep", "corners", "two_tone", "route", "power_order",
+                                                     "startup_package"])
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("table", help="CSV to write")
     parser.add_argument("--plot", help="PNG to write")
@@ -234,6 +252,8 @@ def main(argv=None):
         rows = route(args.folder, args.table)
     elif args.record == "power_order":
         rows = power_order(args.folder, args.table)
+    elif args.record == "startup_package":
+        rows = startup_package(args.folder, args.table)
     else:
         rows = two_tone(args.folder, args.table, args.bench)
     failed = [row for row in rows if row["status"] != "ok"]

@@ -39,7 +39,7 @@ def fatal_lines(log):
     mends, and a failed source stepping, void the run.
     """
     fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|timestep too small|no convergence|aborted", line, re.I)
+             if re.search(r"\berror\b|timestep too small|no convergence|aborted|is not available", line, re.I)
              and "osdi" not in line.lower()]
     fatal += unmended_steppings(log)
     singular = len(re.findall(r"singular matrix", log, re.I))

@@ -1,7 +1,7 @@
 * finebias_lna top level: core, load, trim DAC, latch, ESD pads, Lb, Le and Lc, route estimates
 .subckt finebias_lna vcc vdd_logic vss rf_in rf_out iref strobe code0 code1 code2 code3 code4 code5 comp band
 + lb=2.6n le=0.09n lc=2.2n lroute_emit=0.058n lroute_degen=0.027n lb_bond=0
-+ rroute_ref=6.4 rroute_ibias=14 rroute_tap=7.2 rroute_sense=6.7
++ rroute_ref=6.4 rroute_ibias=14 rroute_tap=7.2 rroute_sense=6.7 route_scale=1
 
 * One ground, vss, for every block. C_E and the RF decaps return on it, so the RF loop closes on
 * chip, and the sense and reference resistors share R_E's ground, so the trim sees no wire drop.
@@ -33,11 +33,12 @@ xesd_out vcc vss rf_out rf_esd
 * The emitter loop is 0.175 nH. The drawn routes inside the core give 0.085 nH of it, estimated
 * from the layout because Magic extracts no inductance, and lroute_emit counts 0.024 nH of
 * coupling to the collector feed beside the emitter sheet. Le is the rest. It is smaller than
-* the loop alone would ask, because the ground downbonds add to it in a package.
+* the loop alone would ask, because the ground downbonds add to it in a package. route_scale
+* spreads both route estimates for the crossings.
 xlb rf_in base_in ind_q10 l={lb - lb_bond}
 xle emit_port degen_port ind_q10 l={le}
-lroute_emit emit emit_port {lroute_emit}
-lroute_degen degen_port degen {lroute_degen}
+lroute_emit emit emit_port {lroute_emit * route_scale}
+lroute_degen degen_port degen {lroute_degen * route_scale}
 xlc feed col ind_q10 l={lc}
 
 * Wire loads between blocks, estimated

@@ -206,18 +206,15 @@ def test_file_without_measured_shapes_fails(tmp_path):
     assert kit_rules.main([str(path)]) != 0
 
 
-# The cell named by the netlist being signed off
 
-def test_netlist_names_the_measured_cell(tmp_path, capsys):
-    path = write_gds(tmp_path, [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.1, -0.1, 1.1, 1.1))])
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt top a b\n.ends\n")
-    assert kit_rules.main([str(path), "--netlist", str(netlist)]) == 0
-    assert "kit_rule_violations = 0" in capsys.readouterr().out
+# Several cells in one run
 
-
-def test_netlist_without_the_cell_fails(tmp_path):
-    path = write_gds(tmp_path, [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.1, -0.1, 1.1, 1.1))])
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b\n.ends\n")
-    assert kit_rules.main([str(path), "--netlist", str(netlist)]) != 0
+def test_figures_add_up_over_several_files(tmp_path, capsys):
+    clean = tmp_path / "clean"
+    clean.mkdir()
+    first = write_gds(clean, [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.1, -0.1, 1.1, 1.1))])
+    second = write_gds(tmp_path, [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.1, -0.1, 1.1, 1.1))])
+    assert kit_rules.main([str(first), str(second)]) == 0
+    out = capsys.readouterr().out
+    assert "kit_rule_violations = 0" in out
+    assert out.count("_kit_rule_violations = 0") == 2

@@ -392,7 +392,8 @@ def test_project_package_is_read():
 
 @pytest.mark.parametrize("broken", ["rgnd3 gnd3 0 {rwire}", " lb_bond={lrf}", "rrf_out rf_out_w rf_out {rwire}"])
 def test_package_with_a_part_missing_fails(tmp_path, broken):
-    text = model_bench.PACKAGE.read_text()
+    wires = model_bench.ROOT / "benches/package_wires.inc"
+    text = model_bench.PACKAGE.read_text().replace(".include $ROOT/benches/package_wires.inc\n", wires.read_text())
     assert broken in text
     path = tmp_path / "package.inc"
     path.write_text(text.replace(broken, ""))

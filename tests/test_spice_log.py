@@ -20,6 +20,11 @@ def test_error_line_fails():
     assert fatal_lines("Error: measure  split0  find(FIND) : bad syntax\n")
 
 
+def test_missing_vector_fails():
+    # a comparison on a vector that was not saved reads as false and would pass silently
+    assert fatal_lines("Warning from checkvalid: vector xdut.sense_latch is not available or has zero length.\n")
+
+
 def test_failed_stepping_fails():
     assert fatal_lines("Warning: singular matrix: check node x\nNote: Dynamic gmin stepping failed\n")
 
