@@ -18,7 +18,7 @@ TYPICAL_BENCHES := nx_sweep sp sp_5g2 noise noise_5g2 op startup band_switch mod
 BENCH ?= sp
 CORNER ?= tt
 
-.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout layout-plot plots crossings flow model-sweep model-corners inductor-q two-tone power-order startup-package input-limit-package input-limit route-inductance ground-sweep datasheet-tables pending clean
+.PHONY: help bench setup all schematics netlists rtl test signoff typical nx-plot logic layout floorplan layout-plot plots crossings flow model-sweep model-corners inductor-q two-tone power-order startup-package input-limit-package input-limit route-inductance ground-sweep datasheet-tables pending clean
 
 help: ## list the targets
 	@awk -F':[^#]*## ' '/^[a-zA-Z][a-zA-Z_-]*:.*## / {printf "  %-14s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
@@ -106,9 +106,13 @@ build/esd/rf_esd.spice: build/gds/rf_esd.gds build/xschem/rf_esd.spice layout/rf
 	$(PYTHON) layout/rf_esd_netlist.py $< build/xschem/rf_esd.spice $@ --magicrc $(MAGICRC)
 
 # The whole IP simulates the drawn DAC with its parallel units merged into m= devices, parasitics kept
-build/merged/trim_dac.spice: build/gds/trim_dac.gds build/xschem/trim_dac.spice layout/merge_units.py
-	$(SIGNOFF) extract signoff/trim_dac.toml trim_dac
+build/merged/trim_dac.spice: build/gds/trim_dac.gds build/xschem/trim_dac.spice layout/merge_units.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml trim_dac
 	$(PYTHON) layout/merge_units.py build/extracted/trim_dac.spice $@
+
+# Floorplan of the five cells and the SAR macro, with the routes the top level estimates
+floorplan: layout ## doc/floorplan.png and each cell's area, from the GDS files and the flow's routed SAR (make flow first)
+	$(PYTHON) layout/floorplan.py doc/floorplan.png
 
 # Picture of the layout for the documentation
 layout-plot: build/gds/lna_core.gds ## doc/lna_core_layout.png from the GDS

@@ -340,7 +340,7 @@ Emitter route inductance
 ------------------------
 
 Magic extracts no inductance, so the drawn emitter routes inside the core
-are a hand estimate (layout/README.md): 0.058 nH for lroute_emit, with the
+are a hand estimate (layout/lna_core.md): 0.058 nH for lroute_emit, with the
 collector feed's coupling, and 0.027 nH for lroute_degen. To see what an
 error in that estimate costs, ``make route-inductance`` reruns the RF rows
 with both routes at half and one and a half times the estimate, at slow_hot

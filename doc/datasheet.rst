@@ -242,7 +242,7 @@ devices are silent in transient.
 .. include:: datasheet_results.inc
 
 Magic extracts no inductance, so the RF routes inside lna_core are hand
-estimates from the drawing (layout/README.md). The emitter routes are in
+estimates from the drawing (layout/lna_core.md). The emitter routes are in
 every extracted run as lroute_emit (0.058 nH, with 0.024 nH of coupling to
 the collector feed) and lroute_degen (0.027 nH). The input route (the
 TopMetal1 in pin, 40 by 10 um, to C_b) and the output route (the TopMetal2

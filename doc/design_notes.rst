@@ -574,3 +574,38 @@ trim, run on startup_search, which ends after the search without the tones
 (36 s against 83 s a run on the schematics under the same load). The
 locked rows at tt name the start-up bench itself, so their 20 samples keep
 the tones.
+
+Source drops in the first DAC routing
+-------------------------------------
+
+Cause: the DAC's first routing fed each bit's unit sources from the left end of 0.4 um tracks. An
+RC extraction of that layout with a DC solve put 5.3 mV of drop on bit 5's sources, about -0.49 LSB
+of DNL at the mid-scale carry in silicon, while the capacitance-only rows read 0.002 LSB and could
+not see it. Fix: source tracks sized by their bit's current (0.4 to 2.0 um) and one Metal4 strap per
+source net down the middle of the array, which brings the estimate to about -0.006 LSB. The solve
+was run once on that routing and is not part of the project.
+
+Drawing rules met on the way
+----------------------------
+
+Cause and fix, one line each, from drawing the four new cells:
+
+- Thick-oxide areas of neighbouring DAC columns must touch or stand 0.86 um apart (TGO.e, 438
+  errors): the column pitch went from 4.0 to 4.2 um.
+- Lone 0.36 um via pads broke the minimum Metal2 and Metal3 area (M2.d, M3.d): pads of 0.4 um, or
+  0.35 by 0.6 um in the load.
+- 20 um wide PMOS fingers of the DAC's mirror and the middle of the latch's input pair lay more
+  than 20 um from a well tie (LU.a): more ntap1 rows, one on each side of the pair.
+- The latch's tie row reached the ring only through the substrate, which LVS refuses: a Metal3
+  strap joins them.
+- Magic drew no TopVia2 cut on a 1.8 um landing in the load, which left two resistor heads open:
+  2.6 um landings.
+- The load's decap plates at a pitch of their size plus 1.2 um left 1.24 um of TopMetal1 between
+  them (TM1.b): a pitch of size plus 1.7 um, and their Metal5 joined into one sheet so no 0.5 um
+  slot is left (Mn.f of our own script).
+- The latch's first cut always decided one way: one wiring track per net let op couple to clk, clkd
+  and yp while on saw dp and clkb. Supply shields between the differential tracks and mirrored
+  split tracks, so every stub has its twin, brought the offset without mismatch from 0.49 to
+  0.24 mV.
+- The latch decided in 8.6 ns at slow_cold with its logic 40 to 60 um from the gates (50 to 66 fF
+  on clkd, q and dp): the logic sits on the axis with local risers, 5.7 ns.

@@ -191,7 +191,7 @@ are cases 24 to 26, and the values were changed once more for them.
        extract. 0.1 nH in series with C_E cost about 1 dB of S21 at slow_hot.
      - serious
      - The emitter loop is estimated from the drawn geometry as flat straps
-       (layout/README.md has each segment): 0.031 nH from Q1's emitters to
+       (layout/lna_core.md has each segment): 0.031 nH from Q1's emitters to
        the emit pin and 0.072 nH from degen through C_E to ground. Both are
        named inductors in the top level (lroute_emit, lroute_degen) and the
        lumped Le is the rest of the 0.223 nH loop. Both were estimated again
@@ -328,7 +328,7 @@ are cases 24 to 26, and the values were changed once more for them.
      - minor
      - The model's IIP3 is taken at a level where the IM3 slope is 3, and a
        whole-LNA two-tone at fast_cold is set beside it. The routes were
-       estimated again with their return path (layout/README.md): 0.034 and
+       estimated again with their return path (layout/lna_core.md): 0.034 and
        0.027 nH, and the top level adds 0.024 nH of coupling between the
        collector feed and the emitter sheet to lroute_emit.
      - The record of ``make two-tone`` and the RF rows rerun at half and

@@ -89,7 +89,7 @@ The RF, operating-point and drift benches run their own trim search on the opera
 
 ### Emitter route inductance
 
-Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/README.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst. The input and output routes (the in and out pins) come to about 0.02 and 0.03 nH by the same hand estimate, about 1% of Lb and Lc. They are not in the simulations.
+Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/lna_core.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst. The input and output routes (the in and out pins) come to about 0.02 and 0.03 nH by the same hand estimate, about 1% of Lb and Lc. They are not in the simulations.
 
 ## The drawn core
 

@@ -1,7 +1,7 @@
 # lna_load layout
 
 The collector load is drawn by `lna_load.tcl` in Magic over the kit's own devices, in the same way
-as the core (README.md). `pcells.py` writes the rppd, rsil, cmim, HV MOS and tie cells from
+as the core (lna_core.md). `pcells.py` writes the rppd, rsil, cmim, HV MOS and tie cells from
 build/xschem/lna_load.spice, and the script places them and draws every wire, via, label and port.
 The n-well ties are kit ntap1 cells, passed to `pcells.py` by `PCELLS_lna_load` in the Makefile.
 Lc stays a model outside the cell, between the feed and in pins.
