@@ -17,6 +17,7 @@ LATCH_IN_W = 8
 LATCH_IN_L = 1
 LATCH_W = 2
 LATCH_L = 0.5
+LATCH_UNITS = 2
 
 sch = Schematic("strongarm_latch",
                 [("vdd_logic", "inout"), ("vss", "inout"), ("clk", "in"),
@@ -39,6 +40,20 @@ def mos(kind, name, drain, gate, source, w, l, ng=1, note=""):
 def inverter(name, output, input, wn, wp, note=""):
     mos("n", f"MN{name}", output, input, "vss", wn, 0.13, note=note)
     mos("p", f"MP{name}", output, input, "vdd_logic", wp, 0.13, note=note)
+
+
+def pending(name, output, outer, inner, wn, wp, note=""):
+    # NOR of the latch buffers, forced high by the clock in reset so the dummies turn on with
+    # the pair's turn-off rather than after the latch nodes have precharged. The footer keeps
+    # the pull-down from fighting the clock's pull-up until dp and dn have fallen.
+    mos("n", f"MN{name}a", output, outer, f"{name}_foot", wn, 0.13, note=note)
+    mos("n", f"MN{name}b", output, inner, f"{name}_foot", wn, 0.13, note=note)
+    mos("n", f"MN{name}c", f"{name}_foot", "clk", "vss", 2 * wn, 0.13,
+        note="footer, twice a pull-down so idle still falls quickly")
+    mos("p", f"MP{name}a", f"{name}_stack", outer, "vdd_logic", wp, 0.13, note=note)
+    mos("p", f"MP{name}b", output, inner, f"{name}_stack", wp, 0.13, note=note)
+    mos("p", f"MP{name}c", output, "clk", "vdd_logic", wp, 0.13,
+        note="as wide as the stack, idle up with the tail gate")
 
 
 def nor2(name, output, outer, inner, wn, wp, note=""):
@@ -81,10 +96,15 @@ for node in ("fp", "fn"):
 # common mode the pair alone leaves no headroom for the latch, and the latch mismatch
 # then reached the input almost unattenuated.
 sch.group("StrongARM latch")
-mos("n", "MNfp", "yn", "fp", "vss", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
-mos("n", "MNfn", "yp", "fn", "vss", LATCH_IN_W, LATCH_IN_L, note="latch input, offset / preamp gain")
-mos("n", "MNlatp", "op", "on", "yp", LATCH_W, LATCH_L, note="latch nmos")
-mos("n", "MNlatn", "on", "op", "yn", LATCH_W, LATCH_L, note="latch nmos")
+# Inputs and cross-coupled pair in two units a side, drawn as a common centroid
+for unit in range(LATCH_UNITS):
+    mos("n", f"MNfp{unit}", "yn", "fp", "vss", LATCH_IN_W / LATCH_UNITS, LATCH_IN_L,
+        note="latch input, offset / preamp gain")
+    mos("n", f"MNfn{unit}", "yp", "fn", "vss", LATCH_IN_W / LATCH_UNITS, LATCH_IN_L,
+        note="latch input, offset / preamp gain")
+for unit in range(LATCH_UNITS):
+    mos("n", f"MNlatp{unit}", "op", "on", "yp", LATCH_W / LATCH_UNITS, LATCH_L, note="latch nmos")
+    mos("n", f"MNlatn{unit}", "on", "op", "yn", LATCH_W / LATCH_UNITS, LATCH_L, note="latch nmos")
 mos("p", "MPlatp", "op", "on", "vdd_logic", LATCH_W, LATCH_L, note="latch pmos")
 mos("p", "MPlatn", "on", "op", "vdd_logic", LATCH_W, LATCH_L, note="latch pmos")
 sch.row()
@@ -102,8 +122,8 @@ inverter("dn", "dn", "on", 0.5, 1, note="state-independent load")
 # their own kick lands after the decision. Two half gates with swapped inputs keep
 # the load on dp and dn equal.
 sch.group("Charge dummies")
-nor2("idlep", "idle", "dp", "dn", 1, 2, note="decision pending, drives dummies")
-nor2("idlen", "idle", "dn", "dp", 1, 2, note="decision pending, drives dummies")
+pending("idlep", "idle", "dp", "dn", 1, 2, note="decision pending, drives dummies")
+pending("idlen", "idle", "dn", "dp", 1, 2, note="decision pending, drives dummies")
 for side in ("inp", "inn"):
     mos("p", f"MPdummy{side}", "idle", f"{side}_f", "idle", DUMMY_W, PAIR_L, ng=8,
         note="cancels pair channel charge")

@@ -17,7 +17,7 @@ signoff run signoff/CELL.toml
 | lna_core | lna_core.tcl | lna_core.md | 333 x 444 | core-to-replica ratio |
 | lna_load | lna_load.tcl | lna_load.md | 140 x 142 | tank resonance and output return loss in both bands |
 | trim_dac | trim_dac.tcl | trim_dac.md | 237 x 235 | DNL and range over 64 codes, DNL over 20 samples |
-| strongarm_latch | strongarm_latch.tcl | strongarm_latch.md | 130 x 174 | offset sigma, decision time, kickback |
+| strongarm_latch | strongarm_latch.tcl | strongarm_latch.md | 130 x 176 | offset sigma, decision time, kickback |
 | rf_esd | rf_esd.tcl | rf_esd.md | 80 x 134 | pad capacitance and series resistance |
 
 Each cell has a configuration of kind analog, signoff/CELL.toml, with DRC on the kit's deck, LVS,
