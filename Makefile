@@ -5,7 +5,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/finebias_lna.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
@@ -61,9 +61,15 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # Tests: the project's own pytest, then the whole sign-off
+# The whole IP takes six cores, and the cells' own configurations run beside it on two
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 test: all layout ## pytest, then the whole sign-off of every configuration (what CI runs)
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) -j 6 > build/signoff_finebias_lna.log 2>&1 & whole=$$!; \
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config -j 2 || status=1; done; \
+	wait $$whole || status=1; cat build/signoff_finebias_lna.log; exit $$status
 
 # The whole sign-off; only a last line of SIGNOFF PASS is signed off
 signoff: all layout ## the whole sign-off of every configuration in signoff/
@@ -83,7 +89,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Drawn cells: each has a Magic script layout/CELL.tcl over the kit's PCells, sharing layout/draw.tcl
 DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice build/merged/trim_dac.spice ## every drawn cell's GDS from its Magic script and the schematic's device sizes
+MERGED := trim_dac lna_load
+layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice $(MERGED:%=build/merged/%.spice) ## every drawn cell's GDS from its Magic script and the schematic's device sizes
 
 # Kit cells that a script draws beside the netlist's devices, as NAME=PCELL:key=value,...
 PCELLS_rf_esd ?= pad=bondpad:stack=nil
@@ -105,10 +112,11 @@ build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells
 build/esd/rf_esd.spice: build/gds/rf_esd.gds build/xschem/rf_esd.spice layout/rf_esd_netlist.py
 	$(PYTHON) layout/rf_esd_netlist.py $< build/xschem/rf_esd.spice $@ --magicrc $(MAGICRC)
 
-# The whole IP simulates the drawn DAC with its parallel units merged into m= devices, parasitics kept
-build/merged/trim_dac.spice: build/gds/trim_dac.gds build/xschem/trim_dac.spice layout/merge_units.py layout/extract.toml
-	$(SIGNOFF) extract layout/extract.toml trim_dac
-	$(PYTHON) layout/merge_units.py build/extracted/trim_dac.spice $@
+# The whole IP simulates the drawn DAC's units and the band switch's fingers merged into m= devices,
+# every parasitic kept
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_units.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) layout/merge_units.py build/extracted/$*.spice $@
 
 # Floorplan of the five cells and the SAR macro, with the routes the top level estimates
 floorplan: layout ## doc/floorplan.png and each cell's area, from the GDS files and the flow's routed SAR (make flow first)

@@ -389,23 +389,69 @@ are cases 24 to 26, and the values were changed once more for them.
      - The crossings never ran slow transistors with low-value passives,
        hot and at low supply, in the package, where S21 reads 12.65 dB.
      - margin
-     - Not done yet. It belongs with the drawn cells, when the crossings
-       are rerun in the package.
-     - Not covered yet.
+     - crossings/crossings.toml gains that point (ss_bcs_hot_low: ss
+       transistors, bcs passives, 105 C, 2.4 V) and the package benches in
+       both bands with the emitter routes at their estimate and at 150%
+       (route_scale), on the extracted cells.
+     - ``make crossings``; not rerun after the cells were drawn (see
+       doc/crossings.rst).
    * - 38
      - The trimmed-mean row rests on one draw of 20 samples, and R_half had
        been set four times against that draw.
      - minor
-     - R_half is left at 11.1 ohm. It will be set from the nominal crossings
-       and the SAR's truncation, never refitted to a draw.
-     - Row core_current_mismatch_mean.
-   * - 39 to 43
-     - The drawn pad adds more than the 48 fF estimate, the start-up CPU
-       budget counts 25 runs where 47 run, a drawn DAC's statistics, the
-       route resistance on the ref net, and LVS of a DAC drawn unit by unit.
-     - serious to moderate
-     - Fixes are in the plan for drawing every cell. None is built yet.
-     - Not covered yet.
+     - R_half (8.5 ohm) was set once from the nominal crossings and the
+       SAR's truncation and is not refitted. With every cell drawn the
+       model's mean over 10,000 draws lies from -0.29% (slow_hot) to
+       +0.29% (fast_hot), centred on 2.5 mA, so R_half stays.
+     - Rows core_current_mismatch_mean (tt) and
+       core_current_mismatch_mean_fast_hot.
+   * - 39
+     - The drawn pad adds more than the 48 fF estimate, and Q2's VCE at
+       fast_cold has 40 mV left.
+     - serious
+     - rf_esd is drawn with the pad on TopMetal2 alone and extracted (about
+       70 fF of metal, 118 to 124 fF with the clamps). R_feed went to
+       190 ohm and Lb to 2.6 nH on it: Q2's peak at fast_cold is 1.364 V
+       and the worst S11 -10.57 dB (5.9 GHz band, slow_hot) and -10.65 dB
+       (5.2 GHz band, fast_hot), from ``signoff sim`` runs on the drawn
+       pads (doc/design_notes.rst).
+     - Rows vce_startup, s11_band and s11_5g2; rf_esd's own rows
+       esd_pad_capacitance and esd_pad_resistance.
+   * - 40
+     - The start-up CPU budget counted 25 runs where 47 run, and a DAC
+       drawn unit by unit costs several times as much a time point.
+     - serious
+     - The fast_hot samples run on startup_search, which ends after the
+       search. The drawn DAC's units and the band switch's fingers are
+       merged into m= devices for the whole IP's benches (same figures to
+       four digits, a third of the time). The latch's offset samples run
+       in the latch's own configuration only, and the cells'
+       configurations run beside the whole IP's.
+     - CI's wall time on a clean clone, stated in the README.
+   * - 41
+     - m= copies were thought to carry the sigma of one unit; the kit scales
+       mismatch with 1/sqrt(m W L).
+     - moderate
+     - The units are drawn one by one for gradients in silicon, and the DNL
+       over 20 samples holds -0.5 LSB (monotonic).
+     - trim_dac's rows dac_dnl_min, dac_dnl_max and dac_monotonic (20
+       samples).
+   * - 42
+     - Route resistance on the ref net between the latch's tap and R_ref
+       moves the trim.
+     - moderate
+     - A Kelvin tap (ref_tap, through R_tap) at R_ref's head inside the
+       core feeds the latch, and the top level names rroute_ref,
+       rroute_ibias, rroute_tap and rroute_sense from the floorplan.
+     - Rows core_current_mismatch_mean and core_current_trimmed with the
+       routes in place; lna_core.toml on the redrawn core.
+   * - 43
+     - A DAC drawn with private unit nodes cannot match the schematic in
+       LVS.
+     - moderate
+     - Each bit's units share its drain and source nets and its
+       degeneration keeps the schematic's segments.
+     - LVS of trim_dac.toml and the planted fault dac_unit_wrong_bit.
    * - 44
      - With 10 nF at a bypass pin, the emitter settles with a time constant
        near 170 ns, so the start-up bench reads the trimmed current 1.5

@@ -41,13 +41,14 @@ lroute_emit emit emit_port {lroute_emit * route_scale}
 lroute_degen degen_port degen {lroute_degen * route_scale}
 xlc feed col ind_q10 l={lc}
 
-* Wire loads between blocks, estimated
+* Wire loads between blocks, estimated. lna_load draws its out strip to the cell's edge (18 fF
+* extracted), so rf_out keeps only the 60 um of 4 um TopMetal2 from there to the pad's exit.
 cw_rf_in rf_in vss 40f
 cw_base_in base_in vss 15f
 cw_emit emit vss 15f
 cw_degen degen vss 15f
 cw_col col vss 15f
-cw_rf_out rf_out vss 40f
+cw_rf_out rf_out vss 5f
 cw_ibias ibias vss 20f
 cw_sense sense vss 15f
 cw_ref ref vss 15f

@@ -3,7 +3,7 @@
 from schgen import Schematic
 
 # band switch
-BAND_CAP = 10.2
+BAND_CAP = 9.3
 SWITCH_W = 280.0
 SWITCH_L = 0.45
 SWITCH_FINGERS = 56
@@ -74,7 +74,7 @@ sheet.device("sg13g2_pr/rsil.sym", "RDEQ", {"P": "feed", "M": "in"}, note="rsil 
 # the RF swing neither forward-biases its junction nor passes the kit's 1.6 V drain-body limit.
 sheet.group("Band switch")
 sheet.device("sg13g2_pr/cap_cmim.sym", "CBAND", {"c0": "in", "c1": "band_drain"},
-             note="158 fF, centres the low band at slow_hot with Lc kept at 2.2 nH",
+             note="131 fF, centres the low band at the slow corners on the drawn load with Lc kept at 2.2 nH",
              model="cap_cmim", w=um(BAND_CAP), l=um(BAND_CAP), m=1, spiceprefix="X")
 mos("sg13_hv_nmos", "MBAND", "band_drain", "band_gate", "vss", "vss", SWITCH_W, SWITCH_L, SWITCH_FINGERS,
     "8.5 ohm on keeps CBAND's Q above 20 at 5.2 GHz, 98 fF off still leaves 5.9 GHz gain as it was")

@@ -22,8 +22,9 @@ T {190 ohm: drops 0.48 V so Q2 peaks under
 T {10 pF: Lc's cold end at RF ground} 503.5 77 0 0 0.25 0.25 {}
 T {rsil de-Q: S21 near 15.5
 dB extracted, K above 1} 100 359 0 0 0.25 0.25 {}
-T {158 fF, centres the low band at
-slow_hot with Lc kept at 2.2 nH} 100 675 0 0 0.25 0.25 {}
+T {131 fF, centres the low band at
+the slow corners on the drawn
+load with Lc kept at 2.2 nH} 100 658 0 0 0.25 0.25 {}
 T {8.5 ohm on keeps CBAND's Q above
 20 at 5.2 GHz, 98 fF off still
 leaves 5.9 GHz gain as it was} 451.5 658 0 0 0.25 0.25 {}
@@ -51,7 +52,7 @@ C {lab_pin.sym} 523.5 189 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rsil.sym} 120 458 0 0 {name=RDEQ model=rsil w=2e-6 l=115e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 120 428 0 0 {name=l5 lab=feed}
 C {lab_pin.sym} 120 488 0 0 {name=l6 lab=in}
-C {sg13g2_pr/cap_cmim.sym} 120 774 0 0 {name=CBAND model=cap_cmim w=10.2u l=10.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 774 0 0 {name=CBAND model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 120 744 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 120 804 0 0 {name=l8 lab=band_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 471.5 774 0 0 {name=MBAND model=sg13_hv_nmos w=280u l=0.45u ng=56 m=1 spiceprefix=X ad=53.2p pd=301.3u as=54.7p ps=311.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
