@@ -13,7 +13,7 @@ that current against a reference current that the host chip supplies.
 
 .. code-block:: text
 
-    vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
+    vcc ─┬──────────────┬─ R_feed 190 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
          │ cascode-base │              └ 10 pF       │         └ 1.5 k
          │ stack + decap│                            └ C_band ─ hv switch to vss ◄─ band (level-shifted)
          │              └──────────────────────────── Q2
@@ -24,14 +24,17 @@ that current against a reference current that the host chip supplies.
                                  │ bias line, decoupled
     iref ─ trim_dac ─ ibias ─────┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ vss
              │  ▲ code[5:0]                                           │
-             └─ ref ─ R_ref ─ vss ─────────── strongarm_latch ───────┘─ comp ─ trim_sar
+             └─ ref ─ R_ref ─ vss                                     │
+                   └ ref_tap (Kelvin, R_tap) ─ strongarm_latch ───┘─ comp ─ trim_sar
 
 The IP is delivered as five analog leaf cells and one logic block. lna_core
 (both HBTs, the replica mirror, the bias resistors, the cascode-base stack
-and the decoupling) is drawn and signed off from its extracted layout.
-lna_load, trim_dac, strongarm_latch and rf_esd (the kit's 2 kV diodes at each
-RF pad) are schematics, and trim_sar is RTL that has been taken through the
-kit's stock OpenROAD flow. The IP has one ground, vss, on which C_E and every
+and the decoupling), lna_load, trim_dac, strongarm_latch and rf_esd (the
+kit's 2 kV diodes and bondpad at each RF pad) are drawn, and each is signed
+off on its own from its extracted layout. trim_sar is RTL that has been taken
+through the kit's stock OpenROAD flow. The latch reads R_ref through a Kelvin
+tap of its own inside the core (ref_tap), so no route resistance on the
+reference net moves the trim. The IP has one ground, vss, on which C_E and every
 decap return, so the RF loop closes on chip. It is bonded to the package's
 ground through eight paralleled downbonds. lna_load carries the band switch,
 its level shifter from vdd_logic to vcc, and the switch's drain bias. Lb, Le
@@ -67,7 +70,7 @@ Pins
    * - rf_in
      - input
      - RF, 50 ohm, DC-blocked on chip
-     - LNA input pad with its ESD diodes, through Lb (2.5 nH, the input
+     - LNA input pad with its ESD diodes, through Lb (2.6 nH, the input
        bond wire included) to the on-chip Cb. The pad has no DC path of its
        own, so it may be AC-coupled or DC-coupled at 0 V
    * - rf_out
@@ -351,7 +354,15 @@ the sign-off run the rated -20 dBm tone takes Q2 to 1.44 V at fast_cold at
 
 .. include:: datasheet_input_limit.inc
 
-The least level is -19.5 dBm, at fast_cold and 2.7 V with the tone stepped
+In the package (``make input-limit-package``, benches/input_limit_package.sp,
+outside CI) the same search with the tone at the board end of the input wire
+reads -15.5 dBm at fast_cold and 2.7 V, where Q2 peaks at 1.483 V (1.517 V
+0.5 dB higher), every cell drawn and extracted
+(doc/records/input_limit_package.csv, commit eee339a). The bare record below
+was run before the cells were drawn, R_feed went to 190 ohm and Lb to 2.6 nH,
+and was not rerun.
+
+The least bare level is -19.5 dBm, at fast_cold and 2.7 V with the tone stepped
 on. There Q2 peaks at 1.485 V (1.513 V 0.5 dB higher), and the core current
 settles 10.4% above its value without the tone, a shift that the replica
 does not see. Above -19.5 dBm at 5.9 GHz the integrator must protect or
@@ -505,18 +516,55 @@ clock on that gate (flow/README.md).
 Layout
 ------
 
-lna_core is 333 by 444 um (0.148 mm²), about half of it C_E. Q1's and the
-replica's slices share one interdigitated array, and the R_E, R_Erep and
-R_ref units share one row with end dummies. It is clean in DRC (the kit's
-deck) and LVS, and our own script for the kit's LU.b and wide-line spacing
-rules finds no violation.
+Every analog cell is drawn by a Magic script of its own over the kit's
+PCells (layout/README.md), clean in DRC (the kit's deck) and LVS, and our own
+script for the kit's LU.b and wide-line spacing rules finds no violation in
+any of them. The floorplan places them side by side with the SAR macro, and
+the top-level netlist estimates the routes between them from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (mm²)
+     - Matching
+   * - lna_core
+     - 333 x 444
+     - 0.148
+     - Q1 and replica slices in one interdigitated array, the R_E, R_Erep
+       and R_ref units in one row with end dummies
+   * - lna_load
+     - 140 x 142
+     - 0.020
+     - collector node kept short (7.9 fF extracted)
+   * - trim_dac
+     - 237 x 235
+     - 0.056
+     - unit sinks, switch pairs and reference fingers one by one, bits
+       about a common centroid, end dummies, mirror interdigitated
+   * - strongarm_latch
+     - 130 x 176
+     - 0.023
+     - input pair and latch inputs common-centroid with dummies, filters
+       mirrored
+   * - rf_esd (two)
+     - 80 x 134
+     - 0.011 each
+     - the kit's 80 um pad on TopMetal2 alone
+   * - trim_sar
+     - 100 x 100
+     - 0.010
+     - the stock OpenROAD flow's die
+
+.. image:: floorplan.png
 
 .. image:: lna_core_layout.png
 
 Integration
 -----------
 
-Inductors. Lb (2.5 nH, of which the input bond wire is part), Le (0.09 nH)
+Inductors. Lb (2.6 nH, of which the input bond wire is part), Le (0.09 nH)
 and Lc (2.2 nH) are modelled at Q 10 at 5.9 GHz, Lb from rf_in to the core's
 input, Le between the emit and degen pins of lna_core, and Lc between
 lna_load's feed and in pins, the collector. Lb centres the input match
@@ -553,8 +601,9 @@ The package is a lumped model of bond wires and pad-ring capacitance with
 the couplings stated above. No field solver was run on the wires, the
 paddle or the board. No ESD zap was simulated: the zap paths follow from the
 diode arrangement, and the rail clamp is a capacitance estimate, not the
-kit's clamp cell. lna_load, trim_dac, strongarm_latch and rf_esd are not
-drawn, so their figures come from schematics with estimated wire loads. The
+kit's clamp cell. The cells are drawn and extracted with capacitance only, so
+wire resistance inside them is not simulated, and the routes between them
+are estimates from the floorplan, not a drawn top level. The
 NF is a .noise estimate. The IIP3 of the model and of the two-tone transient
 is for tones 50 MHz apart. Other spacings were run only on copies of the
 model's two-tone deck during the design (doc/design_notes.rst). The model's

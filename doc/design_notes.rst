@@ -609,3 +609,23 @@ Cause and fix, one line each, from drawing the four new cells:
   0.24 mV.
 - The latch decided in 8.6 ns at slow_cold with its logic 40 to 60 um from the gates (50 to 66 fF
   on clkd, q and dp): the logic sits on the axis with local risers, 5.7 ns.
+
+Package stability and the band switch on the drawn load
+-------------------------------------------------------
+
+Cause: the first sign-off run with every cell drawn read K 0.995 and mu 0.9989
+in the package with the band pin high at tt (near 8.9 GHz), and the band
+switch's gain fell to -0.20 dB at slow_hot and -0.11 dB at slow_cold. Copies of
+the package deck showed the drawn load's out strip to be the cause of the
+first: the load draws its out pin as a TopMetal2 strip to the cell's edge,
+18 fF extracted, while the top level still carried the 40 fF estimate for the
+whole route from the load to the pad, so rf_out held both. Without the strip's
+capacitor K read 1.10, with the load's schematic 1.15. The second comes from
+the drawn tank sitting 1.2 to 1.7% lower than the schematic's, which moves the
+switched tank below the 5.2 GHz band at the slow corners. Fix: cw_rf_out is
+5 fF, the 60 um of route that the floorplan leaves between the load's edge and
+the pad's exit (K 1.23 to 1.25 in the package with the band pin high), and
+C_band is 9.3 um square (131 fF, from 158 fF), which gives the switch 0.10 dB
+at slow_hot and 0.12 dB at slow_cold. At 9.0 um the switch gave 0.17 dB, but
+the load's own S22 with the band pin high reached -7.74 dB at fast_cold against
+its -8 dB row; at 9.3 um that row reads -8.05 dB.

@@ -16,9 +16,9 @@ from matplotlib.patches import Rectangle
 PLACES = {
     "lna_core": (0.0, 0.0),
     "rf_esd (rf_in)": (-100.0, 170.0),
-    "strongarm_latch": (-150.0, -5.0),
+    "strongarm_latch": (-150.0, -8.0),
     "trim_sar": (-150.0, -130.0),
-    "trim_dac": (0.0, -234.0),
+    "trim_dac": (0.0, -255.0),
     "lna_load": (353.0, 110.0),
     "rf_esd (rf_out)": (513.0, 60.0),
 }

@@ -5,7 +5,9 @@ A device with m > 1 is written once; the cell's Magic script places each of its 
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 GRID = 0.005
@@ -116,6 +118,10 @@ def main():
         raise SystemExit(f"no SG13G2 KLayout library in {kit}")
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
     import klayout.db as db
+
+    # The kit's library writes its preprocessed modules under one fixed name in the temporary
+    # folder and deletes them, so builds running side by side need folders of their own
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
     folder = Path(args.folder)
@@ -130,6 +136,7 @@ def main():
     for name, (pcell, params) in sorted(wanted.items()):
         write_cell(db, name, pcell, params, folder)
         print(f"{name}: {pcell} {params}")
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GHz), hard IP on IHP SG13G2. An emitter-degenerated npn13G2 cascode with a deliberately undersized input device drives a Q-10 tank matched to 50 ohm. A replica mirror sets the 2.5 mA core current from a 6-bit DAC, and at power-up a StrongARM latch and a SAR trim that current against a bench reference. A static pin, band, switches a capacitor into the collector tank for a second band at 5.15 to 5.25 GHz.
 
 ```
- vcc ─┬──────────────┬─ R_feed 150 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
+ vcc ─┬──────────────┬─ R_feed 190 ─┬─ Lc ∥ rsil ─┬─ cmim ──┬─ rf_out (pad, ESD)
       │ cascode-base │              └ 10 pF       │         └ 1.5 k
       │ stack + decap│                            └ C_band ─ hv switch to vss ◄─ band (level-shifted)
       │              └──────────────────────────── Q2
@@ -14,7 +14,8 @@ finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GH
                               │ bias line, decoupled
  iref ─ trim_dac ─ ibias ─────┴─ replica (8 x Nx=1) ─ RRET ─ sense ─ R_Erep ─ vss
           │  ▲ code[5:0]                                           │
-          └─ ref ─ R_ref ─ vss ─────────── strongarm_latch ───────┘─ comp ─ trim_sar (SystemVerilog)
+          └─ ref ─ R_ref ─ vss                                     │
+                   └ ref_tap (Kelvin, R_tap) ─ strongarm_latch ───┘─ comp ─ trim_sar (SystemVerilog)
  one ground (vss) for C_E and every decap, bonded through eight downbonds
 ```
 
