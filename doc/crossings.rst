@@ -8,9 +8,13 @@ pairs. A slow wafer can sit on a 2.7 V supply, a fast one can run hot on
 2.4 V, and the poly resistors, MIM capacitors and HBTs are made in separate
 steps, so their spreads are independent of each other.
 
-The tables below were run before the 5.2 GHz band was added and Lb moved to
-2.5 nH, and have not been rerun since; they hold for the 5.9 GHz band of the
-IP as it was then.
+The tables below were run before the 5.2 GHz band was added and before the
+cells were drawn, and have not been rerun since; they hold for the 5.9 GHz
+band of the IP as it was then. crossings/crossings.toml now simulates every
+cell extracted and adds the package's thinnest point (ss_bcs_hot_low: slow
+transistors, low-value passives, 105 C and 2.4 V) and the package benches in
+both bands with the emitter routes at their estimate and at 150%, but
+``make crossings`` has not been run with them.
 
 These crossings matter for finebias-lna in a few places. The trim rests on
 rppd ratios and on the ratio of core to replica current, and only at a

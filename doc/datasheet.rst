@@ -305,13 +305,14 @@ ESD
 ~~~
 
 Each RF pad carries the kit's diodevdd_2kv (pad to vcc) and diodevss_2kv
-(vss to pad), about 51 fF with 6 to 8 ohm in series, and the pad's own metal,
-an 80 um pad of TopMetal2 over TopMetal1 estimated at 48 fF to substrate.
-Both are in every testbench, and the input match is set with them. They
-change the NF by +0.008 dB at tt and -0.019 dB at slow_hot (esd_nf_cost_db of
-the noise testbench in the sign-off run, extracted core, which shrinks the
-diodes and the pad metal at the same match), because with Lb at 2.5 nH their
-capacitance is part of the input match.
+(vss to pad), and the kit's 80 um bondpad on TopMetal2 alone. The cell is
+drawn (layout/rf_esd.md), and its extracted netlist carries about 70 fF of
+metal on the pad net, so one pad reads 118 to 124 fF and 0.57 to 0.66 ohm at
+5.9 GHz with the clamps (rf_esd's own rows). Both pads are in every
+testbench, and the input match (Lb 2.6 nH) is set with them. The diodes alone
+cost +0.019 dB of NF at tt and +0.009 dB at slow_hot (esd_nf_cost_db of the
+noise testbench in the sign-off run of f4025a7, which shrinks the diodes and
+keeps the pads).
 
 .. list-table:: 2 kV zap paths
    :header-rows: 1
@@ -334,6 +335,16 @@ charges the IP's decaps and raises vcc until the substrate diode breaks down
 near 10 V, far beyond the core's and the DAC's ratings. The IP has a single
 ground, so no diodes are needed between grounds.
 
+Start-up in the package. ``make startup-package`` (benches/startup_package.sp,
+outside CI, every cell extracted, commit aeba9aa) powers the bonded IP up and
+lets the latch and SAR trim it with no tone. At fast_cold the search ends on
+code 30 with the core current +0.61% from 2.5 mA, the same code and error as
+without the package, and from the enable to the end of the search vss at the
+pads moves by 8.4 mV, vcc against vss by 4.6 mV and vdd_logic by 44 mV (the
+SAR's output buffers switching through the logic wire). At slow_hot it ends on
+code 33 at -0.65%, again as without the package, with 1.1, 0.9 and 7.4 mV
+(doc/records/startup_package.csv).
+
 Input level
 ~~~~~~~~~~~
 
@@ -347,10 +358,10 @@ the largest level at which no HBT exceeds 1.5 V in a 40 ns transient with
 4 ps steps. It runs the five corners at 2.7 V and the slow corners at 2.4 V
 with the tone stepped on, then the lowest of them with the tone ramped over
 20 ns (doc/records/input_limit.csv, extracted core). The record was run
-before the 5.2 GHz band and the move of Lb to 2.5 nH, and was not rerun. In
-the sign-off run the rated -20 dBm tone takes Q2 to 1.44 V at fast_cold at
-5.9 GHz (vce_startup) and to 1.49 V at 5.2 GHz with the band pin high
-(band_vce), so the margin is smallest in the 5.2 GHz band.
+before the 5.2 GHz band and the drawn cells, and was not rerun. In
+the sign-off run of f4025a7 the rated -20 dBm tone takes Q2 to 1.35 V at
+fast_cold at 5.9 GHz (vce_startup) and to 1.40 V at 5.2 GHz with the band pin
+high (band_vce), so the margin is smallest in the 5.2 GHz band.
 
 .. include:: datasheet_input_limit.inc
 

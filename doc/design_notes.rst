@@ -629,3 +629,19 @@ C_band is 9.3 um square (131 fF, from 158 fF), which gives the switch 0.10 dB
 at slow_hot and 0.12 dB at slow_cold. At 9.0 um the switch gave 0.17 dB, but
 the load's own S22 with the band pin high reached -7.74 dB at fast_cold against
 its -8 dB row; at 9.3 um that row reads -8.05 dB.
+
+Planted faults after the cells were drawn
+-----------------------------------------
+
+Cause: the first CI run with every cell drawn could not run three of the
+whole IP's faults. The top-level ground patch no longer applied to the new
+top level. The de-Q slip's build died in the kit's PCell library, which writes
+each preprocessed module to one fixed name in the temporary folder and
+deletes it, so the faults' builds running side by side removed each other's
+files. The unshifted band-switch gate, typed into the load's schematic only,
+no longer matched the drawn load, so the build of its merged netlist refused
+it before any row ran. Fix: the ground patch is regenerated against the top
+level; layout/pcells.py gives the library a temporary folder of its own; the
+de-Q slip is caught by s21_band, a short bench, in place of the model's gain;
+and the unshifted gate is a fault of lna_load.toml, where the drawn load's
+LVS refuses it.

@@ -27,58 +27,42 @@ The DAC mirrors the bench reference current through degenerated sinks, so the tr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/finebias_lna.toml` in the run of `.ci/run` on a clean clone of 6855994 with an empty HOME, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). lna_core is simulated from its extracted layout (capacitance only), and lna_load, trim_dac, strongarm_latch and rf_esd from their schematics, because only the core is drawn. signoff prints such mixed runs as "on the schematic". The ESD cells are at both RF pads in every bench. NF is a .noise estimate. The 5.2 GHz rows come from the same benches with the band pin high (benches/sp_5g2.sp, noise_5g2.sp, package_5g2.sp) and the band flips from benches/band_switch.sp. The package rows come from benches/package.sp and package_5g2.sp: a bond wire of 0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds, and the 50 ohm ports on the board side of the RF wires. The other RF rows have ideal grounds and 50 ohm at the pads.
+Every figure below comes from `signoff run signoff/finebias_lna.toml` in the run of `.ci/run` on a clean clone of f4025a7 with an empty HOME, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). Every analog cell is drawn and simulated from its extracted layout (capacitance only): lna_core, strongarm_latch from Magic's extraction, rf_esd from the netlist that layout/rf_esd_netlist.py makes from its GDS, and trim_dac and lna_load from Magic's extraction with their parallel units merged (layout/merge_units.py). signoff prints the runs as "on the schematic" only because the kit's standard cells that drive the SAR's outputs are schematics. NF is a .noise estimate. The 5.2 GHz rows come from the same benches with the band pin high, and the package rows from benches/package.sp and package_5g2.sp (0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds). The top level names the route resistances and wire loads between the cells from the floorplan (doc/floorplan.png).
 
 | Row (limit) | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| S21 in band, least (12 dB or more) | extracted core | 15.98 | 15.96 | 14.47 | 16.79 | 15.72 |
-| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | extracted core | 1.78 | 1.54 | 2.61 | 1.22 | 2.08 |
-| S11 in band, greatest (-8 dB or less) | extracted core | -14.4 | -12.7 | -10.8 | -21.8 | -14.7 |
-| Rollett K from 0.1 to 20 GHz, least (above 1) | extracted core | 57.5 | 49.7 | 46.9 | 77.0 | 69.4 |
-| mu from 0.1 to 20 GHz, least (1 or more) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
-| S21 from 5.15 to 5.25 GHz, band pin high, least (12 dB or more, own row) | extracted core | 16.53 | 16.68 | 15.02 | 17.03 | 15.76 |
-| S21 there gained by the switch, band pin high less low (above 0 dB, own row) | extracted core | 0.78 | 0.31 | 0.28 | 0.87 | 1.11 |
-| NF at 5.2 GHz, band pin high, .noise estimate (3.8 dB or less, own row) | extracted core | 1.66 | 1.40 | 2.38 | 1.16 | 1.98 |
-| S11 from 5.15 to 5.25 GHz, band pin high, greatest (-8 dB or less, own row) | extracted core | -13.5 | -17.7 | -13.2 | -12.2 | -10.0 |
-| K, band pin high, least (above 1, own row) | extracted core | 81.0 | 70.1 | 66.0 | 92.9 | 84.8 |
-| mu, band pin high, least (1 or more, own row) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
-| S21 in band in the package, least (12 dB or more, own row) | extracted core | 14.32 | 14.34 | 12.81 | 15.36 | 14.20 |
-| NF at 5.9 GHz in the package (3.8 dB or less, own row) | extracted core | 1.55 | 1.34 | 2.35 | 1.02 | 1.80 |
-| S11 in band in the package, greatest (-8 dB or less, own row) | extracted core | -13.8 | -12.5 | -11.1 | -18.1 | -14.7 |
-| K in the package, 0.1 to 20 GHz, least (above 1, own row) | extracted core | 1.28 | 1.26 | 1.24 | 1.30 | 1.28 |
-| mu in the package, 0.1 to 20 GHz, least (1 or more, own row) | extracted core | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
-| S21 from 5.15 to 5.25 GHz in the package, band pin high, least (12 dB or more, own row) | extracted core | 15.21 | 15.27 | 13.67 | 16.15 | 14.95 |
-| NF at 5.2 GHz in the package, band pin high (3.8 dB or less, own row) | extracted core | 1.44 | 1.22 | 2.13 | 0.98 | 1.72 |
-| S11 from 5.15 to 5.25 GHz in the package, band pin high, greatest (-8 dB or less, own row) | extracted core | -19.8 | -19.9 | -15.5 | -25.0 | -15.2 |
-| K in the package, band pin high, least (above 1, own row) | extracted core | 1.28 | 1.25 | 1.28 | 1.28 | 1.29 |
-| mu in the package, band pin high, least (1 or more, own row) | extracted core | 1.068 | 1.063 | 1.061 | 1.071 | 1.075 |
-| DC drop across each ground downbond, uV (above 0, own row) | extracted core | 43.6 | 43.6 | 43.5 | 44.2 | 44.5 |
-| VCE at the operating point, codes 0, 32, 63 and trimmed, worst of 2.4 and 2.7 V (1.5 V or less) | extracted core | 1.19 | 1.18 | 1.15 | 1.21 | 1.20 |
-| VCE through power-up, trim and the -40 and -20 dBm tones (1.5 V or less) | extracted core | 1.28 | 1.16 | 1.16 | 1.44 | 1.42 |
-| the same at 2.7 V (own row) | extracted core |  | 1.30 | 1.30 |  |  |
-| VCE through both band flips with a -20 dBm 5.2 GHz tone (1.5 V or less, own row) | extracted core | 1.33 | 1.22 | 1.21 | 1.49 | 1.46 |
-| band switch, greatest terminal voltage (3.0 V or less, own row) | extracted core | 2.50 | 2.40 | 2.39 | 2.70 | 2.70 |
-| band switch, greatest drain-body voltage (1.6 V or less, own row) | extracted core | 0.87 | 0.81 | 0.77 | 0.96 | 0.93 |
-| core current after trim (within 5%) | extracted core | -0.66% | -0.24% | -0.83% | +0.38% | +0.61% |
-| core current before trim, mid-scale (printed) | extracted core | +0.55% | -0.24% | -2.00% | +2.84% | +1.82% |
-| core current held after trim, supply and temperature moved (within 5%, own row) | extracted core | -1.50% | -2.00% | +1.53% | -1.25% | +1.61% |
-| final code of the latch and SAR / code of the RF benches' search | extracted core | 31 / 31 | 32 / 32 | 33 / 33 | 30 / 30 | 31 / 31 |
-| core current after a flip to 5.2 GHz, code held (within 5%, own row) | extracted core | -0.66% | -0.24% | -0.83% | +0.38% | +0.61% |
-| codes between the first search and a second enable's (1 or less, own row) | extracted core | 1 | 0 | 0 | 0 | 0 |
-| enable to final code, us (2 us or less) | extracted core | 0.83 | 0.83 | 0.83 | 0.83 | 0.83 |
-| tone gain in transient after power-up and trim (12 dB or more) | extracted core | 15.89 | 15.84 | 14.34 | 16.73 | 15.68 |
-| model NF less the transistors' NF at 5.9 GHz, absolute (0.3 dB or less) | model | 0.0002 | 0.0003 | 0.0001 | 0.0002 | 0.0000 |
-| the same at 5.2 GHz, band pin high (0.3 dB or less, own row) | model | 0.0002 | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
-| S21 in band, least, from the model (12 dB or more, own row) | model | 15.98 | 15.96 | 14.47 | 16.79 | 15.72 |
-| IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -12.78 | -12.67 | -10.60 | -14.80 | -12.50 |
-| IIP3 at 5.2 GHz, band pin high (stretch, -12 dBm or more, own row) | model | -14.02 | -14.06 | -11.97 | -15.93 | -13.52 |
-| trimmed current, mean less and plus 3 sigma of 10,000 draws (within 5%, own rows) | model | -2.89 / +2.68 | -2.70 / +2.17 | -3.12 / +2.53 | -2.76 / +2.77 | -3.02 / +3.62 |
+| S21 in band, least (12 dB or more) | extracted | 16.15 | 16.05 | 14.54 | 17.02 | 15.97 |
+| NF at 5.9 GHz, .noise estimate (3.8 dB or less) | extracted | 1.83 | 1.59 | 2.67 | 1.26 | 2.13 |
+| S11 in band, greatest (-8 dB or less) | extracted | -14.1 | -12.2 | -10.6 | -23.2 | -15.4 |
+| Rollett K from 0.1 to 20 GHz, least (above 1) | extracted | 56.3 | 48.5 | 45.8 | 75.6 | 68.4 |
+| mu from 0.1 to 20 GHz, least (1 or more) | extracted | 1.068 | 1.063 | 1.061 | 1.076 | 1.075 |
+| S21 from 5.15 to 5.25 GHz, band pin high, least (12 dB or more, own row) | extracted | 16.56 | 16.80 | 15.22 | 16.98 | 15.70 |
+| S21 there gained by the switch (above 0 dB, own row) | extracted | 0.44 | 0.12 | 0.10 | 0.48 | 0.63 |
+| NF at 5.2 GHz, band pin high (3.8 dB or less, own row) | extracted | 1.70 | 1.44 | 2.42 | 1.19 | 2.02 |
+| S11 from 5.15 to 5.25 GHz, band pin high, greatest (-8 dB or less, own row) | extracted | -14.5 | -18.7 | -13.9 | -13.0 | -10.6 |
+| S21 in band in the package, least (12 dB or more, own row) | extracted | 14.36 | 14.37 | 12.84 | 15.38 | 14.22 |
+| NF at 5.9 GHz in the package (3.8 dB or less, own row) | extracted | 1.58 | 1.37 | 2.38 | 1.05 | 1.83 |
+| S11 in band in the package, greatest (-8 dB or less, own row) | extracted | -13.7 | -12.4 | -11.2 | -17.5 | -14.9 |
+| K in the package, least (above 1, own row) | extracted | 1.21 | 1.24 | 1.22 | 1.23 | 1.21 |
+| S21 at 5.2 GHz in the package, band pin high, least (12 dB or more, own row) | extracted | 15.18 | 15.27 | 13.72 | 16.06 | 14.87 |
+| K in the package, band pin high, least (above 1, own row) | extracted | 1.24 | 1.23 | 1.25 | 1.23 | 1.24 |
+| VCE at the operating point, worst of 2.4 and 2.7 V (1.5 V or less) | extracted | 1.19 | 1.18 | 1.15 | 1.21 | 1.20 |
+| VCE through power-up, trim and the -40 and -20 dBm tones (1.5 V or less) | extracted | 1.18 | 1.05 | 1.05 | 1.35 | 1.33 |
+| VCE through both band flips with a -20 dBm 5.2 GHz tone (1.5 V or less, own row) | extracted | 1.23 | 1.11 | 1.10 | 1.40 | 1.37 |
+| core current after trim (within 5%) | extracted | -0.45% | -0.04% | -0.65% | +0.61% | +0.82% |
+| core current held after trim, supply and temperature moved (within 5%, own row) | extracted | -1.30% | -1.82% | +1.73% | -1.05% | +1.85% |
+| tone gain in transient after power-up and trim (12 dB or more) | extracted | 16.04 | 15.91 | 14.40 | 16.88 | 15.92 |
+| DAC span below mid-scale, % (35 or more) | extracted | 38.4 | 38.4 | 38.4 | 38.4 | 38.4 |
+| latch decision with 1 mV, ns (10 or less) | extracted | 4.18 | 5.65 | 6.79 | 2.67 | 3.53 |
+| latch kickback on the filtered inputs, mV (0.1 or less, own row) | extracted | 0.018 | 0.041 | 0.038 | 0.040 | 0.048 |
+| IIP3 at 5.9 GHz (stretch, -12 dBm or more) | model | -12.72 | -12.60 | -10.56 | -14.74 | -12.45 |
+| IIP3 at 5.2 GHz, band pin high (stretch, own row) | model | -13.97 | -13.98 | -11.92 | -15.88 | -13.49 |
 
-With mismatch of the bias path (20 fixed seeds, extracted core), the core current after trim lies between -2.06% and +1.84% at tt with a mean of +0.01%, and between -2.40% and +2.17% at fast_hot with a mean of +0.37% (the project's row holds the mean within 0.5%). R_half (8.5 ohm) is set from the nominal crossings at the five corners, not from the samples (doc/design_notes.rst). Before trim the sigma is 0.85% at tt. Total power after trim is 8.47 mW at tt and 2.5 V (limit 15 mW). The start-up bench limits its time step to 0.5 ns. The input-limit record (`make input-limit`, 4 ps steps) gives the tone level at which each corner reaches 1.5 V. The ESD cells change the NF by +0.008 dB at tt and -0.019 dB at slow_hot (esd_nf_cost_db of the noise bench), because their capacitance is now part of the input match with Lb at 2.5 nH. Every package row is met, but K in the package is 1.24 at slow_hot, below the 1.5 that the plan expected. K and mu stay above 1 up to 0.75 nH on each ground downbond (`make ground-sweep`, extracted core, doc/records/ground_inductance.csv).
+With mismatch of the bias path (20 fixed seeds, every cell extracted), the core current after trim lies between -1.69% and +1.82% at tt with a mean of +0.17%, and between -1.68% and +2.43% at fast_hot with a mean of +0.70% (sd 1.11%, standard error of the mean 0.25%). The project's row holds the mean within 0.5%, so the fast_hot mean is open in signoff/pending: R_half (8.5 ohm) stays set from the nominal crossings, where the model's mean over 10,000 draws lies from -0.29% (slow_hot) to +0.29% (fast_hot), and is not refitted to this draw (doc/design_notes.rst, review case 38). Before trim the sigma is 0.85% at tt. Total power after trim is 8.49 mW at tt and 2.5 V (limit 15 mW). The fast_hot samples run on benches/startup_search.sp, which ends after the search. In the package the input limit at fast_cold and 2.7 V is -15.5 dBm at the board (`make input-limit-package`, doc/records/input_limit_package.csv); the bare input-limit record predates the drawn cells and was not rerun.
 
 The Python model (finebias/model.py) is built at each corner by the model testbench from block simulations in the same run, once with the band pin low and once with it high: the four-port of the core with its load, closed by Lc and Le through the noise-correlation algebra, with Lb and the ESD at both pads around it in scikit-rf; a two-tone run of the core at -45 and -40 dBm a tone in each band, where the IM3 slope is 3, for IIP3; and the DAC's code transfer with 20 seeded mismatch samples of the bias path and of the latch for the trim. Its NF agrees with the whole LNA's .noise within 0.0003 dB at 5.9 and 5.2 GHz at every corner, and it also gives the RF figures in the package and against inductor Q from 8 to 15 (`make inductor-q`). Its IIP3 meets the stretch rows' -12 dBm only at slow_hot in either band (-10.60 and -11.97 dBm) and misses by most at fast_cold (-14.80 dBm at 5.9 GHz, -15.93 dBm at 5.2 GHz). Two-tone transients of the whole LNA at the same levels (`make two-tone`, outside CI, run before R_half moved to 8.5 ohm) read -12.76 dBm at tt and -14.80 dBm at fast_cold at 5.9 GHz and -15.93 dBm at fast_cold at 5.2 GHz, and the model built in the same run agrees within 0.01 dB. Three attempts for both bands (a larger C_E, a MOS capacitor to vcc and an emitter bypass pin) are recorded in doc/design_notes.rst with why none was kept. doc/datasheet.rst gives the model's method and its records.
 
-Blocks that are not drawn are judged on their schematics in the same run: the DAC spans -38.4% to +37.1% of its mid-scale current with a least DNL of -0.002 LSB, and the latch decides 1 mV within 4.4 ns with an offset sigma of 0.71 mV over 20 samples at tt. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. The stock OpenROAD flow (flow/run_flow.sh) routes it with no violation, and its worst slack with a 5% derate is 8.835 ns of setup and 0.127 ns of hold over the slow and fast Liberty corners. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in the drawn core.
+Each drawn cell is also signed off alone in its own configuration (signoff/CELL.toml, layout/README.md), each ending in SIGNOFF PASS in the same CI run: rf_esd's pad reads 118 to 124 fF and 0.57 to 0.66 ohm at 5.9 GHz, lna_load's tank stays within 2.5% of its schematic in both bands, the DAC's DNL is within 0.003 LSB over 64 codes at every corner and -0.11 LSB or better in all 20 samples, and the latch's offset sigma is 0.72 mV over 20 samples (0.71 mV on the schematic) with its kickback at 0.048 mV or less. The SAR's self-checking bench ran with no failure, and no output is unknown after reset. The stock OpenROAD flow (flow/run_flow.sh) routes it with no violation, and its worst slack with a 5% derate is 8.835 ns of setup and 0.127 ns of hold over the slow and fast Liberty corners. Our own script for the kit's LU.b and wide-line spacing rules finds no violation in any of the five drawn cells.
 
 The Nx sweep (same run, a bare npn13G2 at the core's current density, tt) puts Nx50 at 69.9, so the chosen Nx of 40 draws 42.8% less current for 0.048 dB more NF (stretch rows of 30% and 0.25 dB). The sweep finds Q1's total Nx in the core's netlist by its emitter, because the extraction renames the slices.
 
@@ -92,9 +76,11 @@ The RF, operating-point and drift benches run their own trim search on the opera
 
 Magic extracts no inductance, so the inductance of the drawn emitter routes inside the core is estimated by hand from the layout, each strap with the metal that carries its return (layout/lna_core.md gives each segment and the formulas). The top level names it as two elements in every extracted run: lroute_emit (0.058 nH, Q1's emitters to the emit pin, with 0.024 nH of coupling to the collector feed) and lroute_degen (0.027 nH, the degen pin through C_E to vss). The lumped Le is 0.09 nH, because in a package the ground downbonds add about 0.095 nH to the emitter loop. The RF rows at half and one and a half times the route estimate are recorded in doc/crossings.rst. The input and output routes (the in and out pins) come to about 0.02 and 0.03 nH by the same hand estimate, about 1% of Lb and Lc. They are not in the simulations.
 
-## The drawn core
+## The drawn cells
 
-lna_core is drawn by one Magic Tcl script (layout/lna_core.tcl) over the kit's KLayout PCells, taking every device size from the schematic's netlist. It is 333 by 444 um (0.148 mm²), about half of it C_E. Q1's and the replica's slices share one interdigitated array, and the R_E, R_Erep and R_ref units one row with end dummies. `signoff run signoff/lna_core.toml` passes DRC (the kit's deck), LVS and extraction, holds the core-to-replica ratio of the core alone at five corners, and catches both planted faults (a missing emitter strap in the script and R_comp typed with R_iso's length), with a last line of SIGNOFF PASS.
+Every analog cell is drawn by a Magic Tcl script of its own (layout/), over the kit's KLayout PCells, taking every device size from the schematic's netlist, and the floorplan below places the five cells and the SAR macro side by side (0.52 mm² of outline). lna_core is 333 by 444 um, about half of it C_E, with Q1's and the replica's slices in one interdigitated array and the latch's Kelvin tap at R_ref. `signoff run signoff/lna_core.toml` passes DRC (the kit's deck), LVS and extraction, holds the core-to-replica ratio of the core alone at five corners, and catches both planted faults, with a last line of SIGNOFF PASS.
+
+![floorplan](doc/floorplan.png)
 
 ![lna_core layout](doc/lna_core_layout.png)
 
