@@ -61,13 +61,14 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # Tests: the project's own pytest, then the whole sign-off
-# The whole IP takes six cores, and the cells' own configurations run beside it on two
+# The cells' own configurations run on two cores beside the whole IP, which takes all eight so that
+# none stands idle once the cells are done
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 test: all layout ## pytest, then the whole sign-off of every configuration (what CI runs)
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@status=0; \
-	$(SIGNOFF) run $(CONFIG) -j 6 > build/signoff_finebias_lna.log 2>&1 & whole=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j 8 > build/signoff_finebias_lna.log 2>&1 & whole=$$!; \
 	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config -j 2 || status=1; done; \
 	wait $$whole || status=1; cat build/signoff_finebias_lna.log; exit $$status
 
@@ -92,11 +93,8 @@ DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layou
 MERGED := trim_dac lna_load
 layout: $(DRAWN:%=build/gds/%.gds) build/esd/rf_esd.spice $(MERGED:%=build/merged/%.spice) ## every drawn cell's GDS from its Magic script and the schematic's device sizes
 
-# Kit cells that a script draws beside the netlist's devices, as NAME=PCELL:key=value,...
+# Kit cells that a script draws beside the netlist's devices and the 1 um ties, as NAME=PCELL:key=value,...
 PCELLS_rf_esd ?= pad=bondpad:stack=nil
-PCELLS_lna_load ?= ntap1_tile=ntap1:w=1u,l=1u
-PCELLS_strongarm_latch ?= ntap1_tile=ntap1:w=1u,l=1u
-PCELLS_trim_dac ?= ntap1_tile=ntap1:w=1u,l=1u
 
 # Device sizes come from the schematic's netlist; Magic runs in a folder of the cell's own so no stale .mag is loaded
 build/gds/%.gds: build/xschem/%.spice layout/%.tcl layout/draw.tcl layout/pcells.py

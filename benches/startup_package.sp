@@ -12,38 +12,21 @@ rload rf_out 0 50
 .save v(vcc_pin) v(vdd_logic_pin) v(vss_pin)
 .save @q.xdut.xcore.xq2.qnpn13g2[ie]
 
-.control
-set num_threads=1
-tran 0.1n 2.9u 0 0.5n
+.include $ROOT/benches/trim_result.inc
 
-let core = -@q.xdut.xcore.xq2.qnpn13g2[ie]
-let half = v(vdd_logic) / 2
-let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half) + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+* Bounce at the pads from the enable to the end of the search
+.control
 let rail = v(vcc_pin) - v(vss_pin)
 let logic_rail = v(vdd_logic_pin) - v(vss_pin)
-
-let threshold = vecmax(v(vdd_logic)) / 2
-set threshold = "$&threshold"
-meas tran settle trig v(enable) val=$threshold rise=1 targ v(done) val=$threshold rise=1
-meas tran core_trimmed avg core from=2.8u to=2.9u
-meas tran final_code find code at=2.9u
-
-* Bounce from the enable to the end of the search
 meas tran vss_max max v(vss_pin) from=1.62u to=2.5u
 meas tran vss_min min v(vss_pin) from=1.62u to=2.5u
 meas tran rail_max max rail from=1.62u to=2.5u
 meas tran rail_min min rail from=1.62u to=2.5u
 meas tran logic_max max logic_rail from=1.62u to=2.5u
 meas tran logic_min min logic_rail from=1.62u to=2.5u
-
-let settle_us = settle * 1e6
-let core_error_pct = 100 * (core_trimmed / 2.5m - 1)
 let ground_bounce_mv = 1000 * (vss_max - vss_min)
 let supply_bounce_mv = 1000 * (rail_max - rail_min)
 let logic_bounce_mv = 1000 * (logic_max - logic_min)
-echo "final_code = $&final_code"
-echo "settle_us = $&settle_us"
-echo "core_error_pct = $&core_error_pct"
 echo "ground_bounce_mv = $&ground_bounce_mv"
 echo "supply_bounce_mv = $&supply_bounce_mv"
 echo "logic_bounce_mv = $&logic_bounce_mv"

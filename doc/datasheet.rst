@@ -234,9 +234,11 @@ Results
 -------
 
 Every figure in the table comes from ``signoff run signoff/finebias_lna.toml``
-as CI runs it. The source column says what was simulated. "Extracted" means
-lna_core from its extracted layout (capacitance only) with the other analog
-blocks on their schematics, because only the core is drawn. "Model" means the
+in the run of ``.ci/run`` on a clean clone of f4025a7. The source column says
+what was simulated. "Extracted" means every analog cell from its extracted
+layout (capacitance only): rf_esd from the netlist of layout/rf_esd_netlist.py,
+and trim_dac and lna_load from Magic's netlist with their parallel units
+merged. "Model" means the
 Python model (finebias/model.py), which the model testbench builds at each
 corner from block simulations made in the same run. NF is a .noise estimate
 with the source at 290 K. ngspice has no periodic noise analysis and its
@@ -252,12 +254,20 @@ TopMetal1 in pin, 40 by 10 um, to C_b) and the output route (the TopMetal2
 out pin, 47 by 4 um, from Q2's collector) come to about 0.02 and 0.03 nH as
 partial self-inductances with no return beside them. They are not in the
 simulations. They add about 1% to Lb and Lc and would move the input and
-output tuning down by about 0.5%, some 30 MHz.
+output tuning down by about 0.5%, some 30 MHz. The routes of the other drawn
+cells are estimated the same way, L = 2e-7 l [ln(2l/(w+t)) + 0.5], and are
+not in the simulations either: lna_load's out strip (TopMetal2, 132 by 4 um)
+about 0.11 nH, rf_esd's pad exit and Metal3 strips about 0.03 nH, and the
+floorplan's routes from the load to the rf_out pad (60 um of 4 um TopMetal2)
+and from the rf_in pad to the core (85 um of 10 um TopMetal2) about 0.04 and
+0.05 nH. The out strip's 0.11 nH sits after C_m in the 50 ohm path, 4 ohm of
+reactance at 5.9 GHz.
 
-The second table comes from the start-up testbench's 20 mismatch samples of
-the bias path (fixed seeds, extracted core) at tt and fast_hot. The trim
-takes the spread before trim, whose mean is 1.88% high at fast_hot,
-down to a spread whose mean lies within 0.37% of 2.5 mA. The model's
+The second table comes from the 20 mismatch samples of the bias path (fixed
+seeds, every cell extracted): the start-up testbench's at tt and
+startup_search's at fast_hot. The trimmed means are +0.17% at tt and +0.70%
+at fast_hot, which is past the project's 0.5% row and stays open in
+signoff/pending (standard error 0.25%; the model's mean there is +0.29%). The model's
 prediction of the same spread over 10,000 draws is in the Model section.
 
 .. image:: datasheet_sparams.png
@@ -271,8 +281,9 @@ The package testbench (benches/package.sp) bonds the IP as an integrator
 would and runs at every corner. Its rows are in the results table above
 (package_s21, package_s11, package_nf, package_k, package_mu and
 ground_return) and in the 5.2 GHz band (package_5g2, with the band pin
-high). With the package, S21 is least at slow_hot (12.81 dB in the 5.9 GHz
-band and 13.67 dB in the 5.2 GHz band), and K is least there too (1.24).
+high). With the package, S21 is least at slow_hot (12.84 dB in the 5.9 GHz
+band and 13.72 dB in the 5.2 GHz band), and K is 1.21 or more in both bands
+at every corner (sign-off run of f4025a7, every cell extracted).
 
 .. list-table:: Package model of the package testbench
    :header-rows: 1
@@ -487,8 +498,8 @@ The whole LNA's two-tone transients read an IIP3 of -12.76 dBm at tt and
 -14.80 dBm at fast_cold in the 5.9 GHz band, and -15.93 dBm at fast_cold in
 the 5.2 GHz band, and the model built in the same run reads the same to
 within 0.01 dB, with an IM3 slope between 2.99 and 3.01 (doc/records,
-run with R_half at 11.1 ohm, before it moved to 8.5 ohm). In the sign-off
-run the model's IIP3 is 1.0 to 1.4 dB lower in the 5.2 GHz band than in the
+run with R_half at 11.1 ohm, before it moved to 8.5 ohm and before the cells
+were drawn). In the sign-off run of f4025a7 the model's IIP3 is 1.0 to 1.4 dB lower in the 5.2 GHz band than in the
 5.9 GHz band at every corner. The stretch rows ask for -12 dBm or more, which the model meets
 only at slow_hot in either band; the sign-off run's figures are in the
 results table, and the worst is fast_cold in the 5.2 GHz band. The
@@ -503,7 +514,9 @@ loss resistor held constant in frequency, so a Q-10 inductor has Q 8.8 at
 5.2 GHz), in both bands (doc/records/inductor_q.csv, model). From Q 10 to
 Q 15 the NF at 5.9 GHz falls from 2.61 to 2.30 dB at slow_hot and the least
 S21 rises from 14.47 to 15.33 dB. At Q 8 the NF reaches 2.83 dB and S21
-13.86 dB there, both still within the specification's limits.
+13.86 dB there, both still within the specification's limits. This record
+was run before the cells were drawn (commit 6855994, core extracted, the
+other cells on schematics) and was not rerun.
 
 .. image:: inductor_q.png
 
@@ -582,8 +595,8 @@ lna_load's feed and in pins, the collector. Lb centres the input match
 between the two bands. Their loss sets much of the result. Lb's loss is the largest single
 part of the NF. The model splits the NF by Friis into the front end (the
 rf_in pad with its ESD, and Lb) and the core, and the front end takes
-0.81 dB at tt and 0.94 dB at slow_hot (nf_front_share_db of the model
-testbench in the sign-off run). Le's DC
+0.85 dB at tt and 0.99 dB at slow_hot (nf_front_share_db of the model
+testbench in the sign-off run of f4025a7, every cell extracted). Le's DC
 resistance is matched in the replica by RRET (2.70 ohm) on the assumption of
 0.334 ohm (0.09 nH at Q 10), and Lc's Q together with the rsil de-Q sets the
 gain. An inductor of higher Q lowers the NF and raises the gain, and the rsil

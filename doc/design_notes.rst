@@ -645,3 +645,34 @@ level; layout/pcells.py gives the library a temporary folder of its own; the
 de-Q slip is caught by s21_band, a short bench, in place of the model's gain;
 and the unshifted gate is a fault of lna_load.toml, where the drawn load's
 LVS refuses it.
+
+A trim search on a vector that was not saved
+--------------------------------------------
+
+Cause: the first input-limit run in the package printed a limit at code 0.
+Its deck saves only the nodes it reads, and the trim search compared
+v(xdut.sense_latch) with v(xdut.ref_latch), the latch's nets behind the new
+route resistances, which were not saved. ngspice only warns ("vector ... is
+not available"), the comparison reads false, so every trial bit was dropped,
+and our log check took the run for good. Fix: both nets are saved wherever
+the search runs, and finebias/spice.py counts a missing vector as a fault
+that voids the run (tests/test_spice_log.py).
+
+Kit rules in a cell's own configuration
+---------------------------------------
+
+Cause: signoff refuses a command bench in a configuration of kind analog
+unless it names its cell and reads the netlist being signed off, and our
+kit-rule script reads only the GDS. Reading the netlist merely to satisfy
+that would have made the figures look tied to the circuit when they are not.
+Fix: the cells' configurations carry no kit-rule bench, and the whole IP's
+configuration (kind models) runs ``python3 -m finebias.kit_rules`` on all
+five drawn cells at once, printing each cell's figures and their totals.
+
+The mismatch table after the samples moved
+------------------------------------------
+
+Cause: with the fast_hot samples moved to startup_search, the datasheet's
+mismatch table, which read only the start-up bench's samples, lost its
+fast_hot rows without an error. Fix: finebias/datasheet_tables.py reads the
+samples of both benches and fails if one corner has samples on both.

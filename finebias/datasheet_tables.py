@@ -201,8 +201,16 @@ def sample_figures(run_folder, bench="startup"):
 
 
 def mismatch_table(run_folder):
+    """The samples of the start-up bench, and those at fast_hot of the bench that ends after the search."""
+    samples = sample_figures(run_folder)
+    shorter = Path(run_folder) / "spec" / "startup_search"
+    if shorter.is_dir():
+        for corner, runs in sample_figures(run_folder, "startup_search").items():
+            if corner in samples:
+                raise TableError(f"mismatch samples at {corner} in both start-up benches")
+            samples[corner] = runs
     rows = []
-    for corner, runs in sample_figures(run_folder).items():
+    for corner, runs in samples.items():
         for name, words in (("untrimmed_error_pct", "before trim (mid-scale code)"),
                             ("core_error_pct", "after trim")):
             values = np.array([figures[name] for figures in runs if name in figures])

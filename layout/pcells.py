@@ -131,6 +131,7 @@ def main():
     for model, params in devices(args.netlist):
         wanted.setdefault(cell_name(model, params), pcell_request(model, params))
     wanted["ptap1_tile"] = ("ptap1", {"w": f"{TAP_SIZE:g}u", "l": f"{TAP_SIZE:g}u"})
+    wanted["ntap1_tile"] = ("ntap1", {"w": f"{TAP_SIZE:g}u", "l": f"{TAP_SIZE:g}u"})
     wanted.update(args.cell)
 
     for name, (pcell, params) in sorted(wanted.items()):

@@ -7,9 +7,9 @@ from finebias import datasheet_tables
 CASE = Path(__file__).parent / "cases/signoff_values.csv"
 
 
-def sample_run(folder, values):
+def sample_run(folder, values, bench="startup", corner="tt"):
     for index, (trimmed, untrimmed) in enumerate(values, start=1):
-        run = folder / "spec/startup" / f"tt_sample_{index}"
+        run = folder / "spec" / bench / f"{corner}_sample_{index}"
         run.mkdir(parents=True)
         (run / "run.log").write_text(f"core_error_pct = {trimmed}\nuntrimmed_error_pct = {untrimmed}\n")
 
@@ -22,6 +22,20 @@ def test_sample_statistics_in_both_orders(tmp_path):
     assert "* - before trim (mid-scale code)\n     - tt\n     - 3\n     - -1.00\n     - 1.50\n     - 0.33\n     - 1.26" in table
     assert "* - after trim\n     - tt\n     - 3\n     - -0.20\n     - 0.40\n     - 0.10\n     - 0.30" in table
     assert datasheet_tables.mismatch_table(tmp_path / "b") == table
+
+
+def test_samples_of_the_search_bench_join_the_table(tmp_path):
+    sample_run(tmp_path, [(-0.2, 0.5), (0.4, -1.0)])
+    sample_run(tmp_path, [(0.6, 1.0), (0.8, 2.0)], bench="startup_search", corner="fast_hot")
+    table = datasheet_tables.mismatch_table(tmp_path)
+    assert "* - after trim\n     - fast_hot\n     - 2\n     - 0.60\n     - 0.80\n     - 0.70" in table
+
+
+def test_samples_at_one_corner_on_both_benches_fail(tmp_path):
+    sample_run(tmp_path, [(-0.2, 0.5), (0.4, -1.0)])
+    sample_run(tmp_path, [(0.6, 1.0), (0.8, 2.0)], bench="startup_search")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.mismatch_table(tmp_path)
 
 
 def test_sample_missing_a_figure_fails(tmp_path):

@@ -3,7 +3,7 @@
 The collector load is drawn by `lna_load.tcl` in Magic over the kit's own devices, in the same way
 as the core (lna_core.md). `pcells.py` writes the rppd, rsil, cmim, HV MOS and tie cells from
 build/xschem/lna_load.spice, and the script places them and draws every wire, via, label and port.
-The n-well ties are kit ntap1 cells, passed to `pcells.py` by `PCELLS_lna_load` in the Makefile.
+The n-well ties are the 1 um ntap1 tiles that `pcells.py` writes for every cell.
 Lc stays a model outside the cell, between the feed and in pins.
 
 ```

@@ -2,8 +2,8 @@
 
 The comparator of the bias calibration is drawn by `strongarm_latch.tcl` in Magic over the kit's
 own devices, in the same way as lna_core (see lna_core.md). `pcells.py` writes one GDS per device size
-from build/xschem/strongarm_latch.spice, plus a 1 um ntap1 tile that the Makefile asks for in
-`PCELLS_strongarm_latch`. The script places every device and draws every wire, via, tie and pin.
+from build/xschem/strongarm_latch.spice, plus the 1 um ptap1 and ntap1 tiles that it writes for
+every cell. The script places every device and draws every wire, via, tie and pin.
 
 ```
 make build/gds/strongarm_latch.gds

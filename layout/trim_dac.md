@@ -2,8 +2,8 @@
 
 The DAC is drawn by `trim_dac.tcl` in Magic over the kit's PCells, in the same way as the core
 (`lna_core.md`). `pcells.py` writes one GDS per device size from build/xschem/trim_dac.spice, and the
-script places every unit and draws every wire, tie, label and port. The one kit cell that is not in
-the netlist, a 1 um ntap1 for the NWell ties, comes in through `PCELLS_trim_dac` in the Makefile.
+script places every unit and draws every wire, tie, label and port. The NWell ties are the 1 um
+ntap1 tiles that `pcells.py` writes for every cell.
 
 ```
 make build/gds/trim_dac.gds
