@@ -187,7 +187,7 @@ two-tone: all layout ## two-tone IIP3 of the whole LNA beside the model's, 5.9 G
 	  --bench two_tone_5g2 || status=1; \
 	exit $$status
 
-# Power-up with one rail late by 1 us, each way, with enable 0.52 us after the later rail
+# Power-up and trim in the package, no tone
 startup-package: all layout ## power-up and trim in the package at fast_cold and slow_hot, with the bounce, into doc/records
 	@status=0; \
 	$(SIGNOFF) sim $(RECORDS) startup_package --corner fast_cold,slow_hot --samples 0 -j 2 \
@@ -195,6 +195,7 @@ startup-package: all layout ## power-up and trim in the package at fast_cold and
 	$(PYTHON) -m finebias.records startup_package build/records/startup_package doc/records/startup_package.csv || status=1; \
 	exit $$status
 
+# Power-up with one rail late by 1 us, each way, with enable 0.52 us after the later rail
 power-order: all layout ## start-up with vdd_logic up 1 us before vcc and the other way round, into doc/records
 	@status=0; \
 	$(SIGNOFF) sim $(RECORDS) power_order --corner tt,slow_cold,fast_cold --at vcc_up=2.1u -j 3 \

@@ -96,7 +96,7 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
     make setup test
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Both configurations end in SIGNOFF PASS in `.ci/run`, which took 23.8 minutes on 8 cores on a clean clone with an empty HOME (run of 6855994). signoff/pending, which CI prints (`make pending`), holds what is not met: the stretch rows on IIP3 in both bands, which gate nothing. The crossings of the ranges run outside CI with `make crossings`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. In `.ci/run` on a clean clone of f503aac with an empty HOME (30.6 minutes on 8 cores, over the 30 minutes aimed at), the five cells' configurations (signoff/lna_core.toml, lna_load, trim_dac, strongarm_latch, rf_esd) end in SIGNOFF PASS, and the whole IP's ends in SIGNOFF OPEN: every row holds at every corner except the trimmed mean at fast_hot, which is listed in signoff/pending, and all three of its planted faults are caught. signoff/pending, which CI prints (`make pending`), holds what is not met: that mean and the stretch rows on IIP3 in both bands, which gate nothing. The crossings of the ranges run outside CI with `make crossings`.
 
 Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA beside the model, at tt and fast_cold in the 5.9 GHz band and at fast_cold in the 5.2 GHz band), `make inductor-q` (the model's NF and S21 in both bands against inductor Q from 8 to 15), `make power-order` (the start-up with either rail up 1 us before the other), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row), and the band switch's gate wired to the band pin at the logic level in place of the level shifter's output (caught by the band_switch_gain row).
 
