@@ -1,4 +1,4 @@
-* finebias_lna bonded in its package: bond wires on every pin, the board ends named as the pins
+* finebias_lna bonded in its package: bond wires on every pin but comp, the board ends named as the pins
 
 * Bond wires, 0.5 nH and 0.1 ohm each, neighbouring ground downbonds coupled by 0.3
 .param lwire=0.5n rwire=0.1 lgnd=0.5n kgnd=0.3 lrf=0.5n crail=1p route_scale=1

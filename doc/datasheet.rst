@@ -292,25 +292,45 @@ at every corner (sign-off run of f4025a7, every cell extracted).
      - Model
    * - vss
      - eight downbonds of 0.5 nH and 0.1 ohm each, neighbours coupled by 0.3
-   * - vcc, vdd_logic, iref, strobe and code[5:0]
-     - one wire each, 0.5 nH and 0.1 ohm, with the source on the board side
+   * - vcc, vdd_logic and iref
+     - one wire each, 0.5 nH and 0.1 ohm, with an ideal source on the board
+       side (the supplies and the 100 uA reference)
+   * - strobe, code[5:0] and band
+     - one wire each, 0.5 nH and 0.1 ohm, each driven through 100 ohm at its
+       board end
+   * - comp
+     - no wire, 10 fF to ground at the pin
    * - rf_in and rf_out
      - one wire each, 0.5 nH and 0.1 ohm, the 50 ohm ports on the board side.
-       The input wire is part of Lb, so the lumped Lb is 1.5 nH there
+       The input wire is part of Lb, so the lumped Lb is 2.1 nH there
    * - Rail clamp of the pad ring
      - 1 pF from vcc to vss on chip, an estimate (the kit's I/O clamp has 64
        sg13_hv NMOS of 4.4 by 0.6 um across the rails, whose junctions and
        overlaps give a few hundred fF, and its trigger adds more)
 
+The package's K figures are with the 100 ohm sources on strobe, code[5:0]
+and band. Driven stiffly through the same wires, the least K at 0.5 nH is
+1.05 to 1.08 over the five corners in both bands, still above 1 (copies of
+the package decks of da2cf48 with those eight resistors at 1 mohm, every cell
+extracted).
+
 The downbonds add about 0.095 nH to the emitter loop, because the current
-that the output delivers to its load comes back through them, and the
-lumped Le (0.09 nH) is set with that in place. ``make ground-sweep`` sweeps
-the inductance of every ground downbond from 0 to 1 nH at fast_cold and
-slow_hot (doc/records/ground_inductance.csv, extracted core). K and mu stay
-above 1 up to 0.75 nH a wire at fast_cold and 0.9 nH at slow_hot, so the
-largest ground inductance is 0.75 nH on each of the eight downbonds. This is
-a record beside the package rows, which hold at 0.5 nH, and never a
-substitute for them.
+that the output delivers to its load comes back through them, and the lumped
+Le (0.09 nH) is set with that in place. K and mu hold above 1 at 0.5 nH a
+downbond in both bands (the package rows). Longer downbonds bring a dip in K
+near 8.6 to 8.9 GHz, which is deeper with the band pin high. With the band
+pin high K and mu fall below 1 at 0.65 nH at tt, slow_cold and fast_cold and
+at 0.7 nH at every corner, and with it low at 0.9 nH at tt, slow_cold and
+slow_hot. The largest ground inductance is therefore 0.5 nH on each of the
+eight downbonds. These figures come from ``signoff sim
+signoff/finebias_lna.toml package package_5g2 --at lgnd=0.5n,...,0.9n`` in
+steps of 0.05 nH at the five corners on da2cf48, every cell extracted, whose
+0.5 nH points repeat the package rows. The dip's frequency was read from
+copies of four of its decks (tt and fast_cold with the band pin high, tt and
+slow_hot with it low) that write K out. The record of ``make ground-sweep``
+(doc/records/ground_inductance.csv) is older. It was made on the extracted
+core alone with the band pin low, before the other cells were drawn, and its
+bound of 0.75 nH does not hold on the current design.
 
 ESD
 ~~~

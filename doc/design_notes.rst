@@ -350,10 +350,12 @@ the package, S21 of 12.81 dB and K 1.41 with 0.12 nH, 12.97 dB and 1.37 with
 
 RDAMP (rppd 30 by 0.5 um, about 6.7 ohm with its heads, near sqrt(L/C) of
 4.9 ohm) sits in series with C_VCC. At 0.5 nH a wire it changes no row,
-because the RF loop closes on chip. It matters as the wires get longer:
-without it, K fell to -0.72 at fast_cold with 0.6 nH a wire, and with it K
-stays above 1 up to 0.75 nH (copies of the package deck, and the
-ground-sweep record).
+because the RF loop closes on chip. It matters as the wires get longer.
+Without it, K fell to -0.72 at fast_cold with 0.6 nH a wire (a copy of the
+package deck). With it, K and mu hold above 1 at 0.5 nH a
+wire in both bands (the package rows of the sign-off run of f4025a7, every
+cell extracted). The largest ground inductance and the sweep behind it are in
+the datasheet's section Package.
 
 Input match with the ESD diodes
 -------------------------------

@@ -305,12 +305,13 @@ are cases 24 to 26, and the values were changed once more for them.
      - serious
      - One RF ground for C_E and every decap, out through eight downbonds,
        the lumped Le cut to 0.09 nH because the downbonds add to the
-       emitter loop, and the supply decap damped (case 32). K is 1.35 or more
-       and mu 1.061 or more with 0.5 nH on every wire.
+       emitter loop, and the supply decap damped (case 32). K is 1.21 or more
+       and mu 1.061 or more in both bands with 0.5 nH on every wire (sign-off
+       run of f4025a7, every cell extracted).
      - The project's rows package_k, package_mu, package_s21, package_s11
-       and package_nf at every corner, and the record of ``make
-       ground-sweep``: K and mu stay above 1 up to 0.75 nH a wire at
-       fast_cold and 0.9 nH at slow_hot.
+       and package_nf at every corner and their 5.2 GHz rows. The largest
+       ground inductance is 0.5 nH a downbond, because with the band pin
+       high K falls below 1 at 0.65 nH (datasheet, section Package).
    * - 29
      - A -10 dBm in-band tone took Q2 to 2.02 V at fast_cold and 2.7 V and
        moved the core current by +58%, unseen by the replica.
@@ -348,10 +349,10 @@ are cases 24 to 26, and the values were changed once more for them.
      - serious
      - RDAMP (rppd 30 by 0.5 um, about 6.7 ohm) in series with C_VCC. K and
        mu with the package are rows at every corner, and the largest
-       inductance is a record beside them. Without RDAMP, K fell to -0.72
-       at fast_cold with 0.6 nH a wire (a copy of the package deck), while
-       with it K stays above 1 up to 0.75 nH.
-     - Rows package_k and package_mu, and the ground-sweep record.
+       inductance is stated beside them. Without RDAMP, K fell to -0.72
+       at fast_cold with 0.6 nH a wire (a copy of the package deck). With
+       it K and mu hold above 1 at 0.5 nH a wire in both bands.
+     - Rows package_k and package_mu in both bands.
    * - 33
      - A rated level defined as the largest input that passes would make the
        VCE row impossible to fail, and -10 dBm cannot be met in this
@@ -495,3 +496,10 @@ are cases 24 to 26, and the values were changed once more for them.
      - minor
      - The pin is not built.
      - Review runs on copies of the start-up deck.
+   * - 50
+     - The stated largest ground inductance, 0.75 nH, came from the core
+       alone with the band pin low. Band pin high, K falls below 1 from
+       0.65 nH.
+     - serious
+     - 0.5 nH is stated.
+     - Package rows in both bands.

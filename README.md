@@ -21,13 +21,13 @@ finebias-lna is a 5.9 GHz low-noise amplifier for the V2X band (5.85 to 5.925 GH
 
 The datasheet, written for an engineer who integrates the IP, is doc/datasheet.rst.
 
-The IP is meant to be bonded. Its one ground, vss, carries C_E's bottom plates and every decap, so the RF loop closes on chip, and it leaves through eight paralleled downbonds. A damping resistor in series with the supply decap keeps its resonance with the bond wires from reaching the signal path, and the kit's 2 kV ESD diodes sit at both RF pads. The package testbench (benches/package.sp) puts a bond wire on every pin.
+The IP is meant to be bonded. Its one ground, vss, carries C_E's bottom plates and every decap, so the RF loop closes on chip, and it leaves through eight paralleled downbonds. A damping resistor in series with the supply decap keeps its resonance with the bond wires from reaching the signal path, and the kit's 2 kV ESD diodes sit at both RF pads. The package testbench (benches/package.sp) puts a bond wire on every pin but comp.
 
 The DAC mirrors the bench reference current through degenerated sinks, so the trimmed current rests on rppd ratios and holds when supply or temperature moves after the trim. The emitter inductor Le sits between Q1's emitters (emit) and the top of R_E ∥ C_E (degen), so C_E's bottom plates are on ground and their substrate capacitance is harmless. The replica carries RRET between its emitters and the sense tap, which gives it five times the core's DC emitter return. The design is explained in doc/design_review.rst and doc/design_notes.rst, and the crossings of the ranges in doc/crossings.rst.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/finebias_lna.toml` in the run of `.ci/run` on a clean clone of f4025a7 with an empty HOME, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). Every analog cell is drawn and simulated from its extracted layout (capacitance only): lna_core, strongarm_latch from Magic's extraction, rf_esd from the netlist that layout/rf_esd_netlist.py makes from its GDS, and trim_dac and lna_load from Magic's extraction with their parallel units merged (layout/merge_units.py). signoff prints the runs as "on the schematic" only because the kit's standard cells that drive the SAR's outputs are schematics. NF is a .noise estimate. The 5.2 GHz rows come from the same benches with the band pin high, and the package rows from benches/package.sp and package_5g2.sp (0.5 nH and 0.1 ohm on every pin, vss on eight coupled downbonds). The top level names the route resistances and wire loads between the cells from the floorplan (doc/floorplan.png).
+Every figure below comes from `signoff run signoff/finebias_lna.toml` in the run of `.ci/run` on a clean clone of f4025a7 with an empty HOME, at the five corners of the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives and HBTs, 2.4 V, -40 and 105 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 105 C). Every analog cell is drawn and simulated from its extracted layout (capacitance only): lna_core, strongarm_latch from Magic's extraction, rf_esd from the netlist that layout/rf_esd_netlist.py makes from its GDS, and trim_dac and lna_load from Magic's extraction with their parallel units merged (layout/merge_units.py). signoff prints the runs as "on the schematic" only because the kit's standard cells that drive the SAR's outputs are schematics. NF is a .noise estimate. The 5.2 GHz rows come from the same benches with the band pin high, and the package rows from benches/package.sp and package_5g2.sp (0.5 nH and 0.1 ohm on every pin but comp, vss on eight coupled downbonds). The top level names the route resistances and wire loads between the cells from the floorplan (doc/floorplan.png).
 
 | Row (limit) | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The tests, pytest and then the whole sign-off of both configurations (this is wh
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. In `.ci/run` on a clean clone of f503aac with an empty HOME (30.6 minutes on 8 cores, over the 30 minutes aimed at), the five cells' configurations (signoff/lna_core.toml, lna_load, trim_dac, strongarm_latch, rf_esd) end in SIGNOFF PASS, and the whole IP's ends in SIGNOFF OPEN: every row holds at every corner except the trimmed mean at fast_hot, which is listed in signoff/pending, and all three of its planted faults are caught. signoff/pending, which CI prints (`make pending`), holds what is not met: that mean and the stretch rows on IIP3 in both bands, which gate nothing. The crossings of the ranges run outside CI with `make crossings`.
 
-Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA beside the model, at tt and fast_cold in the 5.9 GHz band and at fast_cold in the 5.2 GHz band), `make inductor-q` (the model's NF and S21 in both bands against inductor Q from 8 to 15), `make power-order` (the start-up with either rail up 1 us before the other), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row), and the band switch's gate wired to the band pin at the logic level in place of the level shifter's output (caught by the band_switch_gain row).
+Records too long for CI are make targets, and each writes its table even when a run fails: `make model-sweep` (the model over supply and temperature), `make model-corners` (the whole model at the five corners with its trim distribution), `make two-tone` (two-tone transients of the whole LNA beside the model, at tt and fast_cold in the 5.9 GHz band and at fast_cold in the 5.2 GHz band), `make inductor-q` (the model's NF and S21 in both bands against inductor Q from 8 to 15), `make power-order` (the start-up with either rail up 1 us before the other), `make ground-sweep` (the largest ground-downbond inductance that keeps K and mu above 1 at fast_cold and slow_hot with the band pin low), `make input-limit` (the largest 5.9 GHz tone with every HBT at 1.5 V or less), `make route-inductance` (the RF rows with the emitter routes at half and one and a half times their estimate) and `make plots` (the datasheet's curves on transistors). `make flow` runs the SAR through the stock OpenROAD flow by itself, and `make datasheet-tables` writes the datasheet's tables from the last sign-off run and the records. The planted faults of the whole LNA are the de-Q resistor typed ten times too short (caught by the model's gain row), the SAR's keep decision inverted (caught by the logic bench) the top level written with its ground named gnd, which ngspice joins to node 0 (caught by the package bench's ground_return row), and the band switch's gate wired to the band pin at the logic level in place of the level shifter's output (caught by the band_switch_gain row).
 
 | Path | Contents |
 |---|---|

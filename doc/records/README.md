@@ -16,7 +16,7 @@ with the reason in the status column.
 | inductor_q.csv | `make inductor-q` | the model's NF and least S21 in both bands at tt, slow_hot and fast_cold with Lb, Le and Lc at Q 8 to 15 (Q stated at 5.9 GHz), from one set of block runs a corner |
 | power_order.csv | `make power-order` | the start-up at tt, slow_cold and fast_cold with vdd_logic up 1 us before vcc and the other way round, 1 us ramps, enable 0.52 us after the later rail: final code, trimmed error, settling, peak core current and peak VCE |
 | route_inductance.csv | `make route-inductance` | the RF rows at slow_hot and fast_cold with the drawn emitter routes at 50, 100 and 150% of their estimate |
-| ground_inductance.csv | `make ground-sweep` | the package bench at fast_cold and slow_hot with every ground downbond from 0 to 1 nH, and the largest inductance up to which K and mu stay above 1 (written by finebias/ground_sweep.py) |
+| ground_inductance.csv | `make ground-sweep` | the package bench at fast_cold and slow_hot with the band pin low and every ground downbond from 0 to 1 nH, and the largest inductance up to which K and mu stay above 1 there (written by finebias/ground_sweep.py). It was run on the extracted core alone, and the datasheet's section Package gives the bound for both bands with every cell drawn |
 | input_limit_package.csv | `make input-limit-package` | the same search in the package at fast_cold and 2.7 V, the tone at the board end of the input wire, every cell extracted (run on eee339a) |
 | startup_package.csv | `make startup-package` | power-up and trim in the package at fast_cold and slow_hot, no tone: final code, trimmed error, settling, and the bounce of vcc, vdd_logic and vss at the pads from the enable to the end of the search |
 | input_limit.csv | `make input-limit` | the largest 5.9 GHz tone with every HBT at 1.5 V or less, at the five corners at 2.7 V and the slow corners at 2.4 V, and the lowest of them again with the tone ramped |
