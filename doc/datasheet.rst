@@ -323,14 +323,15 @@ pin high K and mu fall below 1 at 0.65 nH at tt, slow_cold and fast_cold and
 at 0.7 nH at every corner, and with it low at 0.9 nH at tt, slow_cold and
 slow_hot. The largest ground inductance is therefore 0.5 nH on each of the
 eight downbonds. These figures come from ``signoff sim
-signoff/finebias_lna.toml package package_5g2 --at lgnd=0.5n,...,0.9n`` in
-steps of 0.05 nH at the five corners on da2cf48, every cell extracted, whose
-0.5 nH points repeat the package rows. The dip's frequency was read from
-copies of four of its decks (tt and fast_cold with the band pin high, tt and
-slow_hot with it low) that write K out. The record of ``make ground-sweep``
-(doc/records/ground_inductance.csv) is older. It was made on the extracted
-core alone with the band pin low, before the other cells were drawn, and its
-bound of 0.75 nH does not hold on the current design.
+signoff/finebias_lna.toml package package_5g2 --at
+lgnd=0.5n,0.55n,0.6n,0.65n,0.7n,0.75n,0.8n,0.85n,0.9n`` at the five corners
+on da2cf48, every cell extracted, whose 0.5 nH points repeat the package
+rows. The dip's frequency was read from copies of four of its decks (tt and
+fast_cold with the band pin high, tt and slow_hot with it low) that write K
+out. The record of ``make ground-sweep`` (doc/records/ground_inductance.csv)
+is older. It was made on the extracted core alone with the band pin low,
+before the other cells were drawn, and its bound of 0.75 nH does not hold on
+the current design.
 
 ESD
 ~~~

@@ -678,3 +678,15 @@ Cause: with the fast_hot samples moved to startup_search, the datasheet's
 mismatch table, which read only the start-up bench's samples, lost its
 fast_hot rows without an error. Fix: finebias/datasheet_tables.py reads the
 samples of both benches and fails if one corner has samples on both.
+
+Largest ground inductance from an old sweep
+-------------------------------------------
+
+Cause: the datasheet gave 0.75 nH as the largest ground downbond, from
+``make ground-sweep``, which was run on the extracted core alone with the band
+pin low before the other cells were drawn. No CI row runs longer downbonds, so
+the figure was not checked again. With every cell drawn, the dip in K near
+8.9 GHz with the band pin high (see the package stability note above) deepens
+as the downbonds grow, and K falls below 1 from 0.65 nH. Fix: the datasheet
+states 0.5 nH, where the package rows hold in both bands, and its section
+Package names the sweep of both bands at the five corners behind the bound.

@@ -497,9 +497,8 @@ are cases 24 to 26, and the values were changed once more for them.
      - The pin is not built.
      - Review runs on copies of the start-up deck.
    * - 50
-     - The stated largest ground inductance, 0.75 nH, came from the core
-       alone with the band pin low. Band pin high, K falls below 1 from
-       0.65 nH.
+     - The stated 0.75 nH ground bound came from the core alone, band pin
+       low. Band pin high, K falls below 1 from 0.65 nH.
      - serious
      - 0.5 nH is stated.
-     - Package rows in both bands.
+     - Package rows in both bands and the datasheet's sweep.
